@@ -1,0 +1,203 @@
+import argparse
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .fit import fit_step
+from .waves import (
+    FIELD_TOLERANCE,
+    MeasureError,
+    average,
+    chop_edges,
+    clip,
+    crossings,
+    demodulate,
+    find_segment,
+    last_periods,
+    moving_average,
+    read_table,
+    segments,
+)
+
+SENSITIVITY = 0.040e-3
+FULL_SCALE = 0.4
+
+
+def function(args):
+    path = args.dir / "function.txt"
+    table = read_table(path, ["b", "vd", "vc", "chop"])
+    time = table["time"]
+    edges, period = chop_edges(path, table)
+    found = segments(time, table["b"], period)
+
+    outputs, commons = [], []
+    for field in (10.0, -10.0):
+        start, end = last_periods(path, edges, find_segment(path, found, field), args.periods)
+        outputs.append(average(time, table["vd"], start, end))
+        commons.append(average(time, table["vc"], start, end))
+
+    return {
+        "field_mt": (outputs[0] - outputs[1]) / 2 / (400 * SENSITIVITY),
+        "vcm_v": np.mean(commons),
+    }
+
+
+def offset(args):
+    figures, ripple = {}, []
+    for gain in (400, 100):
+        path = args.dir / f"offset_g{gain}.txt"
+        table = read_table(path, ["b", "vd", "chop"])
+        time = table["time"]
+        edges, period = chop_edges(path, table)
+        found = segments(time, table["b"], period)
+        if not found:
+            raise MeasureError(f"{path}: no constant-field segment")
+        if abs(found[-1][0]) > FIELD_TOLERANCE:
+            raise MeasureError(f"{path}: last segment is at {found[-1][0]:+g} mT, not 0 mT")
+
+        start, end = last_periods(path, edges, found[-1], args.periods)
+        figures[f"g{gain}_uv"] = average(time, table["vd"], start, end) / gain * 1e6
+        output = clip(time, table["vd"], start, end)[1]
+        ripple.append(output.max() - output.min())
+
+    figures["ripple_mvpp"] = max(ripple) * 1e3
+    return figures
+
+
+def gain(args):
+    figures = {}
+    for nominal, field in ((400, 12.5), (100, 50.0)):
+        path = args.dir / f"gain_g{nominal}.txt"
+        table = read_table(path, ["b", "vd", "vs", "chop", "short"])
+        time = table["time"]
+        edges, period = chop_edges(path, table)
+        found = segments(time, table["b"], period)
+
+        outputs, halls = [], []
+        for value in (field, -field):
+            start, end = last_periods(path, edges, find_segment(path, found, value), args.periods)
+            outputs.append(average(time, table["vd"], start, end))
+            halls.append(demodulate(path, time, table["vs"], table["chop"], table["short"], start, end))
+        if halls[0] == halls[1]:
+            raise MeasureError(f"{path}: demodulated vs is the same at both fields")
+        figures[f"g{nominal}"] = (outputs[0] - outputs[1]) / (halls[0] - halls[1])
+    return figures
+
+
+def bandwidth(args):
+    figures = {}
+    for nominal in (400, 100):
+        path = args.dir / f"bandwidth_g{nominal}.txt"
+        table = read_table(path, ["b", "vd", "chop"])
+        time = table["time"]
+        edges, period = chop_edges(path, table)
+        found = segments(time, table["b"], period)
+        if len(found) < 2 or abs(found[-2][0]) > FIELD_TOLERANCE:
+            raise MeasureError(f"{path}: expected a segment at 0 mT followed by the step segment")
+
+        # fit over the step segment on a uniform grid, so that dense ngspice steps carry no extra weight
+        last_periods(path, edges, found[-1], args.periods)
+        _, start, end = found[-1]
+        at = np.arange(start, end, period / 16)
+        mean = moving_average(time, table["vd"], period, at)
+        step_guess = 0.5 * (found[-2][2] + start)
+        tau = fit_step(path, at, mean, period, step_guess, end - start)
+        figures[f"g{nominal}_khz"] = 0.35 / (np.log(9) * tau) / 1e3
+    return figures
+
+
+def linearity(args):
+    figures = {}
+    for nominal in (400, 100):
+        path = args.dir / f"linearity_g{nominal}.txt"
+        table = read_table(path, ["b", "vd", "chop"])
+        time = table["time"]
+        edges, period = chop_edges(path, table)
+        found = segments(time, table["b"], period)
+        if len(found) != 9:
+            raise MeasureError(f"{path}: {len(found)} constant-field segments, exactly 9 needed")
+
+        fields, outputs = [], []
+        for segment in found:
+            start, end = last_periods(path, edges, segment, args.periods)
+            fields.append(segment[0])
+            outputs.append(average(time, table["vd"], start, end))
+        fields, outputs = np.array(fields), np.array(outputs)
+        slope, intercept = np.polyfit(fields, outputs, 1)
+        residual = outputs - (slope * fields + intercept)
+        figures[f"g{nominal}_pct"] = np.abs(residual).max() / FULL_SCALE * 100
+    return figures
+
+
+def settle_time(path, periods, band):
+    table = read_table(path, ["vdd", "vd", "chop"])
+    time, supply, output = table["time"], table["vdd"], table["vd"]
+    edges, period = chop_edges(path, table)
+
+    ramp = crossings(time, supply, 0.999 * supply.max(), rising=True)
+    ramp_end = ramp[0] if ramp.size else time[0]
+    start, end = last_periods(path, edges, (None, time[0], time[-1]), periods, "record")
+    final = average(time, output, start, end)
+
+    at = time[time >= time[0] + period]
+    excess = np.abs(moving_average(time, output, period, at) - final) - band
+    outside = np.flatnonzero(excess > 0)
+    if not outside.size:
+        return 0.0
+    last = outside[-1]
+    if last == at.size - 1:
+        raise MeasureError(f"{path}: vd is outside its final value +/- {band * 1e3:g} mV at the end of the record")
+
+    # interpolate the crossing back into the band
+    leave = at[last] + excess[last] / (excess[last] - excess[last + 1]) * (at[last + 1] - at[last])
+    return max(leave - ramp_end, 0.0)
+
+
+def startup(args):
+    settle = [settle_time(args.dir / name, args.periods, args.band * 1e-3)
+              for name in ("startup_zero.txt", "startup_high.txt")]
+    return {"settle_us": max(settle) * 1e6}
+
+
+BENCHES = {
+    "function": function,
+    "offset": offset,
+    "gain": gain,
+    "bandwidth": bandwidth,
+    "linearity": linearity,
+    "startup": startup,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m measure", description="Waveform figures of the Hall front end benches.")
+    parser.add_argument("bench", choices=BENCHES)
+    parser.add_argument("--dir", type=Path, default=Path(os.environ.get("SIGNOFF_DIR") or "."),
+                        help="folder with the wrdata files (default $SIGNOFF_DIR, else the current folder)")
+    parser.add_argument("--periods", type=int, default=16, help="whole chopping periods averaged (default 16)")
+    parser.add_argument("--band", type=float, default=4.0, help="startup settling band in mV (default 4)")
+    args = parser.parse_args(argv)
+    if args.periods < 1:
+        parser.error("--periods must be at least 1")
+    if args.band <= 0:
+        parser.error("--band must be positive")
+
+    # print nothing unless every figure of the bench is good
+    try:
+        figures = BENCHES[args.bench](args)
+        for name, value in figures.items():
+            if not np.isfinite(value):
+                raise MeasureError(f"{name} is not finite")
+    except MeasureError as error:
+        print(f"measure {args.bench}: {error}", file=sys.stderr)
+        return 1
+
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,142 @@
+`timescale 1ns / 1ps
+
+module tb_sequencer;
+
+    localparam real PERIOD = 15.625;
+
+    logic       clk = 1'b0;
+    logic       en = 1'b0;
+    logic       range = 1'b0;
+    logic [3:0] bias;
+    logic [3:0] sense;
+    logic [1:0] fb400;
+    logic [1:0] fb100;
+    logic       shorted;
+    logic       chop_out;
+    logic       range_s;
+
+    sequencer dut (.*);
+
+    always #(PERIOD / 2) clk = !clk;
+
+    // reference model
+    int         count = 0;
+    logic [3:0] expected_bias = 4'b0001;
+    logic [3:0] expected_sense = 4'b0001;
+    logic [1:0] expected_fb400 = 2'b01;
+    logic [1:0] expected_fb100 = 2'b00;
+    logic       expected_shorted = 1'b0;
+    logic       expected_chop = 1'b0;
+    logic       expected_range = 1'b0;
+    logic       range_first = 1'b0;
+    logic       range_second = 1'b0;
+
+    task automatic decode_rising();
+        int phase = count / 8;
+        int slot = count % 8;
+        logic [1:0] select = (slot != 0) ? 2'(1 << (phase % 2)) : 2'b00;
+
+        expected_sense = (slot != 0) ? 4'(1 << phase) : 4'b0000;
+        expected_shorted = (slot == 0);
+        expected_chop = (phase % 2) == 1;
+        expected_fb400 = expected_range ? 2'b00 : select;
+        expected_fb100 = expected_range ? select : 2'b00;
+    endtask
+
+    always @(posedge clk) begin
+        if (en) begin
+            count = (count + 1) % 32;
+            if (count == 0)
+                expected_range = range_second;
+            decode_rising();
+        end else begin
+            expected_range = range_second;
+            expected_sense = 4'b0001;
+            expected_shorted = 1'b0;
+            expected_chop = 1'b0;
+            expected_fb400 = {1'b0, !expected_range};
+            expected_fb100 = {1'b0, expected_range};
+        end
+        range_second = range_first;
+        range_first = range;
+    end
+
+    always @(negedge clk)
+        if (en)
+            expected_bias = 4'(1 << (count / 8));
+
+    // The phase-0 feedback selects are not cleared by en, so they keep their
+    // value until the next rising edge.
+    always @(negedge en) begin
+        count = 0;
+        expected_bias = 4'b0001;
+        expected_sense = 4'b0001;
+        expected_shorted = 1'b0;
+        expected_chop = 1'b0;
+        expected_fb400[1] = 1'b0;
+        expected_fb100[1] = 1'b0;
+    end
+
+    // comparison
+    int failures = 0;
+    int checks = 0;
+    bit verbose;
+
+    // range_s and the phase-0 feedback selects start unknown until the
+    // synchroniser has filled, which the reset test covers
+    task automatic compare(string where);
+        logic [14:0] actual = {range_s, chop_out, shorted, fb100, fb400, sense, bias};
+        logic [14:0] expected = {expected_range, expected_chop, expected_shorted,
+                                 expected_fb100, expected_fb400, expected_sense, expected_bias};
+        if ($realtime < 4 * PERIOD)
+            return;
+        checks++;
+        if (actual !== expected) begin
+            failures++;
+            if (verbose)
+                $display("%t %s: got %b, expected %b", $realtime, where, actual, expected);
+        end
+    endtask
+
+    always @(posedge clk) #(PERIOD / 4) compare("high");
+    always @(negedge clk) #(PERIOD / 4) compare("low");
+    always @(negedge en) #0.1 compare("reset");
+
+    // Every output must change at a clock or en edge, never in between.
+    realtime last_edge = 0.0;
+    always @(clk or en) last_edge = $realtime;
+    always @(bias or sense or fb400 or fb100 or shorted or chop_out or range_s)
+        if ($realtime > 0.0 && $realtime != last_edge) begin
+            failures++;
+            if (verbose)
+                $display("%t output changed away from an edge", $realtime);
+        end
+
+    // stimulus
+    int range_changes = 0;
+    always @(range_s) range_changes++;
+
+    initial begin
+        verbose = $test$plusargs("verbose");
+
+        #100.3 en = 1'b1;
+        #333.1 range = 1'b1;
+        #250.0 range = 1'b0;
+        #8.0 range = 1'b1;
+        #420.0 range = 1'b0;
+
+        // en drop mid-phase, range moving while in reset
+        #301.7 en = 1'b0;
+        #40.0 range = 1'b1;
+        #60.0 range = 1'b0;
+        #45.2 en = 1'b1;
+        #510.0 range = 1'b1;
+        #2000.0;
+
+        if (checks < 3 * 2 * 32 || range_changes < 4)
+            failures++;
+        $display("failures = %0d", failures);
+        $finish(0);
+    end
+
+endmodule
