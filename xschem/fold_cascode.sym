@@ -1,0 +1,48 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+B 4 -100 -20 100 120 {}
+B 5 -122.5 -2.5 -117.5 2.5 {name=vdd dir=inout}
+L 7 -120 0 -100 0 {}
+T {vdd} -95 -6 0 0 0.15 0.15 {}
+B 5 -122.5 17.5 -117.5 22.5 {name=vss dir=inout}
+L 7 -120 20 -100 20 {}
+T {vss} -95 14 0 0 0.15 0.15 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=fa dir=inout}
+L 7 -120 40 -100 40 {}
+T {fa} -95 34 0 0 0.15 0.15 {}
+B 5 -122.5 57.5 -117.5 62.5 {name=fb dir=inout}
+L 7 -120 60 -100 60 {}
+T {fb} -95 54 0 0 0.15 0.15 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=o1a dir=inout}
+L 7 -120 80 -100 80 {}
+T {o1a} -95 74 0 0 0.15 0.15 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=o1b dir=inout}
+L 7 -120 100 -100 100 {}
+T {o1b} -95 94 0 0 0.15 0.15 {}
+B 5 117.5 -2.5 122.5 2.5 {name=chop dir=in}
+L 7 120 0 100 0 {}
+T {chop} 95 -6 0 1 0.15 0.15 {}
+B 5 117.5 17.5 122.5 22.5 {name=nsink dir=inout}
+L 7 120 20 100 20 {}
+T {nsink} 95 14 0 1 0.15 0.15 {}
+B 5 117.5 37.5 122.5 42.5 {name=nsinkb dir=inout}
+L 7 120 40 100 40 {}
+T {nsinkb} 95 34 0 1 0.15 0.15 {}
+B 5 117.5 57.5 122.5 62.5 {name=ncas dir=inout}
+L 7 120 60 100 60 {}
+T {ncas} 95 54 0 1 0.15 0.15 {}
+B 5 117.5 77.5 122.5 82.5 {name=pcas dir=inout}
+L 7 120 80 100 80 {}
+T {pcas} 95 74 0 1 0.15 0.15 {}
+B 5 117.5 97.5 122.5 102.5 {name=pbias dir=inout}
+L 7 120 100 100 100 {}
+T {pbias} 95 94 0 1 0.15 0.15 {}
+T {@symname} 0 -40 0 0 0.25 0.25 {hcenter=true}
+T {@name} 0 125 0 0 0.2 0.2 {hcenter=true}
