@@ -13,11 +13,10 @@ C {devices/iopin.sym} -400 80 0 0 {name=p5 lab=pbias}
 C {devices/iopin.sym} -400 100 0 0 {name=p6 lab=ptail}
 C {devices/iopin.sym} -400 120 0 0 {name=p7 lab=pcas}
 C {devices/iopin.sym} -400 140 0 0 {name=p8 lab=ncas}
-C {devices/iopin.sym} -400 160 0 0 {name=p9 lab=vcm}
-C {devices/iopin.sym} -400 180 0 0 {name=p10 lab=vpcm}
-C {devices/iopin.sym} -400 200 0 0 {name=p11 lab=vlow}
-C {devices/iopin.sym} -400 220 0 0 {name=p12 lab=nls}
-C {devices/iopin.sym} -400 240 0 0 {name=p13 lab=nsinkb}
+C {devices/iopin.sym} -400 160 0 0 {name=p9 lab=vpcm}
+C {devices/iopin.sym} -400 180 0 0 {name=p10 lab=vlow}
+C {devices/iopin.sym} -400 200 0 0 {name=p11 lab=nls}
+C {devices/iopin.sym} -400 220 0 0 {name=p12 lab=nsinkb}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mref W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=iref}
@@ -95,18 +94,15 @@ C {devices/lab_pin.sym} 0 670 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l50 sig_type=std_logic lab=vss}
 T {4 x the 5.7 kohm sink degeneration} 130 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 700 640 0 0 {name=Rdiv[21:0] W=0.69 L=42 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 610 0 1 {name=l51 sig_type=std_logic lab=vm,vd1,vcm,vd[3:10],vpcm,ve[1:5],vlow,ve[7:10]}
-C {devices/lab_pin.sym} 700 670 0 1 {name=l52 sig_type=std_logic lab=vd1,vcm,vd[3:10],vpcm,ve[1:5],vlow,ve[7:10],vss}
+C {devices/lab_pin.sym} 700 610 0 1 {name=l51 sig_type=std_logic lab=vm,vd[1:10],vpcm,ve[1:7],vlow,ve[9:10]}
+C {devices/lab_pin.sym} 700 670 0 1 {name=l52 sig_type=std_logic lab=vd[1:10],vpcm,ve[1:7],vlow,ve[9:10],vss}
 C {devices/lab_pin.sym} 680 640 0 0 {name=l53 sig_type=std_logic lab=vss}
-T {20 kohm units from the plate drive: vcm = 20/22, vpcm = 11/22, vlow = 5/22 of vm; draws 2 uA of the 0.4 mA} 830 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 640 0 0 {name=Cvcm model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 1400 610 0 1 {name=l54 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 1400 670 0 1 {name=l55 sig_type=std_logic lab=vss}
+T {20 kohm units from the plate drive: vpcm = 11/22 and vlow = 3/22 of vm; draws 2 uA of the 0.4 mA} 830 620 0 0 0.2 0.2 {}
 T {filters the spinning steps on vm (0.8 pF x 110 kohm)} 1530 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=Cvpcm model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 770 0 1 {name=l56 sig_type=std_logic lab=vpcm}
 C {devices/lab_pin.sym} 0 830 0 1 {name=l57 sig_type=std_logic lab=vss}
-T {as Cvcm} 130 780 0 0 0.2 0.2 {}
+T {filters the spinning steps on vm (0.8 pF at about 100 kohm)} 130 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 800 0 0 {name=Mvt W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 830 0 1 {name=l58 sig_type=std_logic lab=vit}
 C {devices/lab_pin.sym} 680 800 0 0 {name=l59 sig_type=std_logic lab=pbias}

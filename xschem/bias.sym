@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 140 {}
+B 4 -100 -20 100 120 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=vdd dir=inout}
 L 7 -120 0 -100 0 {}
 T {vdd} -95 -6 0 0 0.15 0.15 {}
@@ -26,15 +26,12 @@ T {pbias} -95 74 0 0 0.15 0.15 {}
 B 5 -122.5 97.5 -117.5 102.5 {name=ptail dir=inout}
 L 7 -120 100 -100 100 {}
 T {ptail} -95 94 0 0 0.15 0.15 {}
-B 5 -122.5 117.5 -117.5 122.5 {name=pcas dir=inout}
-L 7 -120 120 -100 120 {}
-T {pcas} -95 114 0 0 0.15 0.15 {}
-B 5 117.5 -2.5 122.5 2.5 {name=ncas dir=inout}
+B 5 117.5 -2.5 122.5 2.5 {name=pcas dir=inout}
 L 7 120 0 100 0 {}
-T {ncas} 95 -6 0 1 0.15 0.15 {}
-B 5 117.5 17.5 122.5 22.5 {name=vcm dir=inout}
+T {pcas} 95 -6 0 1 0.15 0.15 {}
+B 5 117.5 17.5 122.5 22.5 {name=ncas dir=inout}
 L 7 120 20 100 20 {}
-T {vcm} 95 14 0 1 0.15 0.15 {}
+T {ncas} 95 14 0 1 0.15 0.15 {}
 B 5 117.5 37.5 122.5 42.5 {name=vpcm dir=inout}
 L 7 120 40 100 40 {}
 T {vpcm} 95 34 0 1 0.15 0.15 {}
@@ -48,4 +45,4 @@ B 5 117.5 97.5 122.5 102.5 {name=nsinkb dir=inout}
 L 7 120 100 100 100 {}
 T {nsinkb} 95 94 0 1 0.15 0.15 {}
 T {@symname} 0 -40 0 0 0.25 0.25 {hcenter=true}
-T {@name} 0 145 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 125 0 0 0.2 0.2 {hcenter=true}

@@ -32,9 +32,9 @@ T {centre} 95 -6 0 1 0.15 0.15 {}
 B 5 117.5 17.5 122.5 22.5 {name=vpcm dir=inout}
 L 7 120 20 100 20 {}
 T {vpcm} 95 14 0 1 0.15 0.15 {}
-B 5 117.5 37.5 122.5 42.5 {name=vcm dir=inout}
+B 5 117.5 37.5 122.5 42.5 {name=vclamp dir=inout}
 L 7 120 40 100 40 {}
-T {vcm} 95 34 0 1 0.15 0.15 {}
+T {vclamp} 95 34 0 1 0.15 0.15 {}
 B 5 117.5 57.5 122.5 62.5 {name=vlow dir=inout}
 L 7 120 60 100 60 {}
 T {vlow} 95 54 0 1 0.15 0.15 {}
