@@ -141,11 +141,11 @@ C {devices/lab_pin.sym} 680 1120 0 0 {name=l81 sig_type=std_logic lab=vig}
 C {devices/lab_pin.sym} 720 1150 0 1 {name=l82 sig_type=std_logic lab=vx}
 C {devices/lab_pin.sym} 720 1120 0 1 {name=l83 sig_type=std_logic lab=vss}
 T {lvt follower: its gate stays inside the amplifier's range} 830 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 1120 0 0 {name=Rrep[29:0] W=2.85 L=7.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1400 1090 0 1 {name=l84 sig_type=std_logic lab=vx,vx[1:29]}
-C {devices/lab_pin.sym} 1400 1150 0 1 {name=l85 sig_type=std_logic lab=vx[1:29],vss}
+C {sky130_fd_pr/res_high_po.sym} 1400 1120 0 0 {name=Rrep[28:0] W=2.85 L=7.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 1090 0 1 {name=l84 sig_type=std_logic lab=vx,vx[1:28]}
+C {devices/lab_pin.sym} 1400 1150 0 1 {name=l85 sig_type=std_logic lab=vx[1:28],vss}
 C {devices/lab_pin.sym} 1380 1120 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {30 string units: irep = vpcm / 30 kohm = 4 x the half-sink current} 1530 1100 0 0 0.2 0.2 {}
+T {29 string units: irep = vpcm / 29 kohm = 4 x the half-sink current, so vcm = vpcm (1 + 99/116)} 1530 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1280 0 0 {name=Mvid W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1310 0 1 {name=l87 sig_type=std_logic lab=vid}
 C {devices/lab_pin.sym} -20 1280 0 0 {name=l88 sig_type=std_logic lab=vid}

@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+"""Run one bench at one corner on a copy of the project, with or without a test patch, and compare."""
+import argparse
+import re
+import shutil
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def copy_project(folder):
+    files = subprocess.run(["git", "ls-files", "-co", "--exclude-standard"], cwd=ROOT, check=True,
+                           capture_output=True, text=True).stdout.split()
+    for name in files:
+        source = ROOT / name
+        if source.is_file():
+            target = folder / name
+            target.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copy2(source, target)
+
+
+def simulate(patch, bench, corner, samples, log):
+    with tempfile.TemporaryDirectory(prefix="hall_variant_") as tmp:
+        folder = Path(tmp) / "main"
+        copy_project(folder)
+        if patch:
+            subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / patch)], cwd=folder, check=True)
+        subprocess.run(["make", "-s", "all"], cwd=folder, check=True, stdout=subprocess.DEVNULL)
+        command = ["signoff", "sim", "signoff/hall_fe.toml", bench, "--corner", corner]
+        if samples is not None:
+            command += ["--samples", str(samples)]
+        run = subprocess.run(command, cwd=folder, capture_output=True, text=True)
+        log.write(f"$ {' '.join(command)}{' (patched with ' + patch + ')' if patch else ''}\n{run.stdout}{run.stderr}\n")
+        if run.returncode:
+            raise SystemExit(f"{bench} at {corner} failed{' with ' + patch if patch else ''}; see the log")
+    figures = {}
+    for line in run.stdout.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match[1].split(".")[-1]] = float(match[2])
+    return figures
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--bench", required=True)
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--samples", type=int)
+    parser.add_argument("--patch", help="test patch for the variant; without it only the base is run")
+    parser.add_argument("--figure", action="append", default=[], help="figure to compare (repeatable)")
+    parser.add_argument("--limit", type=float, help="largest allowed change of each compared figure")
+    parser.add_argument("--log", required=True, help="record of the run")
+    args = parser.parse_args()
+
+    with open(args.log, "w") as log:
+        base = simulate(None, args.bench, args.corner, args.samples, log)
+        lines = [f"bench {args.bench}, corner {args.corner}, samples {args.samples}, schematic view"]
+        if not args.patch:
+            lines += [f"{name} = {value:.6g}" for name, value in base.items()]
+            verdict = 0
+        else:
+            variant = simulate(args.patch, args.bench, args.corner, args.samples, log)
+            verdict = 0
+            for name in args.figure:
+                if name not in base or name not in variant:
+                    lines.append(f"{name}: missing from the output")
+                    verdict = 1
+                    continue
+                change = variant[name] - base[name]
+                within = args.limit is None or abs(change) < args.limit
+                verdict |= not within
+                lines.append(f"{name}: base {base[name]:.6g}, with {args.patch} {variant[name]:.6g}, change {change:+.6g}"
+                             + ("" if args.limit is None else f" ({'within' if within else 'OVER'} {args.limit:g})"))
+        log.write("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return verdict
+
+
+if __name__ == "__main__":
+    sys.exit(main())
