@@ -2,9 +2,9 @@
 
 .subckt hall_core vdd vss iref pa pb pc pd outp outn bias0 bias1 bias2 bias3 sense0 sense1 sense2 sense3
 + fb400_0 fb400_1 fb100_0 fb100_1 shorted chop
-xbias vdd vss iref vm pbias ptail pcas ncas vpcm vlow nls nsinkb bias
+xbias vdd vss iref vhi vlo pbias ptail pcas ncas vpcm vlow nls nsinkb bias
 xdrive vdd vss iref vm plate_drive
-xspin vdd vss vm pa pb pc pd in1p in1n bias0 bias1 bias2 bias3 sense0 sense1 sense2 sense3 shorted spin_matrix
+xspin vdd vss vm pa pb pc pd in1p in1n vhi vlo bias0 bias1 bias2 bias3 sense0 sense1 sense2 sense3 shorted spin_matrix
 xgm vdd vss in1p in1n in2p in2n fa fb ptail gm_core
 xfb vdd vss t400p t400n t100p t100n in2p in2n fb400_0 fb400_1 fb100_0 fb100_1 shorted chop_fb
 xfold vdd vss fa fb o1a o1b chop nsink nsinkb ncas pcas pbias fold_cascode

@@ -8,15 +8,16 @@ E {}
 C {devices/iopin.sym} -400 0 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -400 20 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -400 40 0 0 {name=p3 lab=iref}
-C {devices/iopin.sym} -400 60 0 0 {name=p4 lab=vm}
-C {devices/iopin.sym} -400 80 0 0 {name=p5 lab=pbias}
-C {devices/iopin.sym} -400 100 0 0 {name=p6 lab=ptail}
-C {devices/iopin.sym} -400 120 0 0 {name=p7 lab=pcas}
-C {devices/iopin.sym} -400 140 0 0 {name=p8 lab=ncas}
-C {devices/iopin.sym} -400 160 0 0 {name=p9 lab=vpcm}
-C {devices/iopin.sym} -400 180 0 0 {name=p10 lab=vlow}
-C {devices/iopin.sym} -400 200 0 0 {name=p11 lab=nls}
-C {devices/iopin.sym} -400 220 0 0 {name=p12 lab=nsinkb}
+C {devices/iopin.sym} -400 60 0 0 {name=p4 lab=vhi}
+C {devices/iopin.sym} -400 80 0 0 {name=p5 lab=vlo}
+C {devices/iopin.sym} -400 100 0 0 {name=p6 lab=pbias}
+C {devices/iopin.sym} -400 120 0 0 {name=p7 lab=ptail}
+C {devices/iopin.sym} -400 140 0 0 {name=p8 lab=pcas}
+C {devices/iopin.sym} -400 160 0 0 {name=p9 lab=ncas}
+C {devices/iopin.sym} -400 180 0 0 {name=p10 lab=vpcm}
+C {devices/iopin.sym} -400 200 0 0 {name=p11 lab=vlow}
+C {devices/iopin.sym} -400 220 0 0 {name=p12 lab=nls}
+C {devices/iopin.sym} -400 240 0 0 {name=p13 lab=nsinkb}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mref W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=iref}
@@ -93,16 +94,16 @@ C {devices/lab_pin.sym} 0 610 0 1 {name=l48 sig_type=std_logic lab=nsbs}
 C {devices/lab_pin.sym} 0 670 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l50 sig_type=std_logic lab=vss}
 T {4 x the 5.7 kohm sink degeneration} 130 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 640 0 0 {name=Rdiv[21:0] W=0.69 L=42 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 610 0 1 {name=l51 sig_type=std_logic lab=vm,vd[1:10],vpcm,ve[1:7],vlow,ve[9:10]}
-C {devices/lab_pin.sym} 700 670 0 1 {name=l52 sig_type=std_logic lab=vd[1:10],vpcm,ve[1:7],vlow,ve[9:10],vss}
+C {sky130_fd_pr/res_high_po.sym} 700 640 0 0 {name=Rdiv[21:0] W=0.69 L=84 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 610 0 1 {name=l51 sig_type=std_logic lab=vhi,vd[1:10],vpcm,ve[1:8],vlow,ve10}
+C {devices/lab_pin.sym} 700 670 0 1 {name=l52 sig_type=std_logic lab=vd[1:10],vpcm,ve[1:8],vlow,ve10,vlo}
 C {devices/lab_pin.sym} 680 640 0 0 {name=l53 sig_type=std_logic lab=vss}
-T {20 kohm units from the plate drive: vpcm = 11/22 and vlow = 3/22 of vm; draws 2 uA of the 0.4 mA} 830 620 0 0 0.2 0.2 {}
+T {40 kohm units across the plate's bias terminals: vpcm is the plate's sense common mode, vlow sits 2/22 up; draws 1 uA of the 0.4 mA} 830 620 0 0 0.2 0.2 {}
 T {filters the spinning steps on vm (0.8 pF x 110 kohm)} 1530 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=Cvpcm model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 770 0 1 {name=l56 sig_type=std_logic lab=vpcm}
 C {devices/lab_pin.sym} 0 830 0 1 {name=l57 sig_type=std_logic lab=vss}
-T {filters the spinning steps on vm (0.8 pF at about 100 kohm)} 130 780 0 0 0.2 0.2 {}
+T {filters the spinning steps (0.8 pF at about 200 kohm)} 130 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 800 0 0 {name=Mvt W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 830 0 1 {name=l58 sig_type=std_logic lab=vit}
 C {devices/lab_pin.sym} 680 800 0 0 {name=l59 sig_type=std_logic lab=pbias}
@@ -141,11 +142,11 @@ C {devices/lab_pin.sym} 680 1120 0 0 {name=l81 sig_type=std_logic lab=vig}
 C {devices/lab_pin.sym} 720 1150 0 1 {name=l82 sig_type=std_logic lab=vx}
 C {devices/lab_pin.sym} 720 1120 0 1 {name=l83 sig_type=std_logic lab=vss}
 T {lvt follower: its gate stays inside the amplifier's range} 830 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 1120 0 0 {name=Rrep[28:0] W=2.85 L=7.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1400 1090 0 1 {name=l84 sig_type=std_logic lab=vx,vx[1:28]}
-C {devices/lab_pin.sym} 1400 1150 0 1 {name=l85 sig_type=std_logic lab=vx[1:28],vss}
+C {sky130_fd_pr/res_high_po.sym} 1400 1120 0 0 {name=Rrep[24:0] W=2.85 L=7.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 1090 0 1 {name=l84 sig_type=std_logic lab=vx,vx[1:24]}
+C {devices/lab_pin.sym} 1400 1150 0 1 {name=l85 sig_type=std_logic lab=vx[1:24],vss}
 C {devices/lab_pin.sym} 1380 1120 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {29 string units: irep = vpcm / 29 kohm = 4 x the half-sink current, so vcm = vpcm (1 + 99/116)} 1530 1100 0 0 0.2 0.2 {}
+T {25 string units: irep = vpcm / 25 kohm = 4 x the half-sink current, so the outputs sit near 2 vpcm, the plate's high terminal} 1530 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1280 0 0 {name=Mvid W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1310 0 1 {name=l87 sig_type=std_logic lab=vid}
 C {devices/lab_pin.sym} -20 1280 0 0 {name=l88 sig_type=std_logic lab=vid}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 120 {}
+B 4 -100 -20 100 140 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=vdd dir=inout}
 L 7 -120 0 -100 0 {}
 T {vdd} -95 -6 0 0 0.15 0.15 {}
@@ -17,15 +17,18 @@ T {vss} -95 14 0 0 0.15 0.15 {}
 B 5 -122.5 37.5 -117.5 42.5 {name=iref dir=in}
 L 7 -120 40 -100 40 {}
 T {iref} -95 34 0 0 0.15 0.15 {}
-B 5 -122.5 57.5 -117.5 62.5 {name=vm dir=inout}
+B 5 -122.5 57.5 -117.5 62.5 {name=vhi dir=inout}
 L 7 -120 60 -100 60 {}
-T {vm} -95 54 0 0 0.15 0.15 {}
-B 5 -122.5 77.5 -117.5 82.5 {name=pbias dir=inout}
+T {vhi} -95 54 0 0 0.15 0.15 {}
+B 5 -122.5 77.5 -117.5 82.5 {name=vlo dir=inout}
 L 7 -120 80 -100 80 {}
-T {pbias} -95 74 0 0 0.15 0.15 {}
-B 5 -122.5 97.5 -117.5 102.5 {name=ptail dir=inout}
+T {vlo} -95 74 0 0 0.15 0.15 {}
+B 5 -122.5 97.5 -117.5 102.5 {name=pbias dir=inout}
 L 7 -120 100 -100 100 {}
-T {ptail} -95 94 0 0 0.15 0.15 {}
+T {pbias} -95 94 0 0 0.15 0.15 {}
+B 5 -122.5 117.5 -117.5 122.5 {name=ptail dir=inout}
+L 7 -120 120 -100 120 {}
+T {ptail} -95 114 0 0 0.15 0.15 {}
 B 5 117.5 -2.5 122.5 2.5 {name=pcas dir=inout}
 L 7 120 0 100 0 {}
 T {pcas} 95 -6 0 1 0.15 0.15 {}
@@ -45,4 +48,4 @@ B 5 117.5 97.5 122.5 102.5 {name=nsinkb dir=inout}
 L 7 120 100 100 100 {}
 T {nsinkb} 95 94 0 1 0.15 0.15 {}
 T {@symname} 0 -40 0 0 0.25 0.25 {hcenter=true}
-T {@name} 0 125 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 145 0 0 0.2 0.2 {hcenter=true}
