@@ -89,11 +89,11 @@ C {devices/lab_pin.sym} 1380 480 0 0 {name=l45 sig_type=std_logic lab=nsinkb}
 C {devices/lab_pin.sym} 1420 510 0 1 {name=l46 sig_type=std_logic lab=nsbs}
 C {devices/lab_pin.sym} 1420 480 0 1 {name=l47 sig_type=std_logic lab=vss}
 T {replica of the fixed sinks at 1/4 current} 1530 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=Rnsinkb W=2.85 L=199.5 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=Rnsinkb W=2.85 L=300 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 610 0 1 {name=l48 sig_type=std_logic lab=nsbs}
 C {devices/lab_pin.sym} 0 670 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l50 sig_type=std_logic lab=vss}
-T {4 x the 5.7 kohm sink degeneration} 130 620 0 0 0.2 0.2 {}
+T {4 x the 8.6 kohm sink degeneration} 130 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 700 640 0 0 {name=Rdiv[21:0] W=0.69 L=84 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 610 0 1 {name=l51 sig_type=std_logic lab=vhi,vd[1:10],vpcm,ve[1:8],vlow,ve10}
 C {devices/lab_pin.sym} 700 670 0 1 {name=l52 sig_type=std_logic lab=vd[1:10],vpcm,ve[1:8],vlow,ve10,vlo}

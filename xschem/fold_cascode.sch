@@ -44,28 +44,28 @@ C {devices/lab_pin.sym} 680 160 0 0 {name=l18 sig_type=std_logic lab=nsinkb}
 C {devices/lab_pin.sym} 720 190 0 1 {name=l19 sig_type=std_logic lab=nsa}
 C {devices/lab_pin.sym} 720 160 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {fixed sink, 35 uA: 168 um2 for matching} 830 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 160 0 0 {name=Rsa W=2.85 L=49.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 160 0 0 {name=Rsa W=2.85 L=75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 130 0 1 {name=l21 sig_type=std_logic lab=nsa}
 C {devices/lab_pin.sym} 1400 190 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 160 0 0 {name=l23 sig_type=std_logic lab=vss}
-T {5.7 kohm: 0.2 V of degeneration cuts the sink noise} 1530 140 0 0 0.2 0.2 {}
+T {8.6 kohm: 0.3 V of degeneration cuts the sink noise} 1530 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=Mka W=28 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l24 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l25 sig_type=std_logic lab=nsink}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l26 sig_type=std_logic lab=nka}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l27 sig_type=std_logic lab=vss}
 T {cmfb sink, 90 uA: falls to zero when both outputs stick high} 130 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 320 0 0 {name=Rka W=2.85 L=18.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 320 0 0 {name=Rka W=2.85 L=28.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 290 0 1 {name=l28 sig_type=std_logic lab=nka}
 C {devices/lab_pin.sym} 700 350 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 680 320 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {2.2 kohm degeneration} 830 300 0 0 0.2 0.2 {}
+T {3.3 kohm degeneration, 0.3 V} 830 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 320 0 0 {name=Msb W=56 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 290 0 1 {name=l31 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 1380 320 0 0 {name=l32 sig_type=std_logic lab=nsinkb}
 C {devices/lab_pin.sym} 1420 350 0 1 {name=l33 sig_type=std_logic lab=nsb}
 C {devices/lab_pin.sym} 1420 320 0 1 {name=l34 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 0 480 0 0 {name=Rsb W=2.85 L=49.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 0 480 0 0 {name=Rsb W=2.85 L=75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 450 0 1 {name=l35 sig_type=std_logic lab=nsb}
 C {devices/lab_pin.sym} 0 510 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l37 sig_type=std_logic lab=vss}
@@ -74,7 +74,7 @@ C {devices/lab_pin.sym} 720 450 0 1 {name=l38 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 680 480 0 0 {name=l39 sig_type=std_logic lab=nsink}
 C {devices/lab_pin.sym} 720 510 0 1 {name=l40 sig_type=std_logic lab=nkb}
 C {devices/lab_pin.sym} 720 480 0 1 {name=l41 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1400 480 0 0 {name=Rkb W=2.85 L=18.6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 480 0 0 {name=Rkb W=2.85 L=28.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 450 0 1 {name=l42 sig_type=std_logic lab=nkb}
 C {devices/lab_pin.sym} 1400 510 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 480 0 0 {name=l44 sig_type=std_logic lab=vss}

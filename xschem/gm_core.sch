@@ -20,12 +20,12 @@ C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ptail}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdd}
 T {100 uA tail, one a pair so that its noise is common mode; L = 4 keeps GM2's common mode out of the loop} 130 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=Rsa1 W=1.41 L=6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=Rsa1 W=2.85 L=5.76 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 -30 0 1 {name=l5 sig_type=std_logic lab=tail1}
 C {devices/lab_pin.sym} 700 30 0 1 {name=l6 sig_type=std_logic lab=sa1}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l7 sig_type=std_logic lab=vss}
-T {1.6 kohm source resistor: Gm 0.38 mS from gm 1 mS} 830 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 0 0 0 {name=Rsb1 W=1.41 L=6 model=res_high_po spiceprefix=X mult=1}
+T {0.8 kohm source resistor: Gm about 0.5 mS from gm 1 mS, with less noise than 1.6 kohm} 830 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 0 0 0 {name=Rsb1 W=2.85 L=5.76 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 -30 0 1 {name=l8 sig_type=std_logic lab=tail1}
 C {devices/lab_pin.sym} 1400 30 0 1 {name=l9 sig_type=std_logic lab=sb1}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l10 sig_type=std_logic lab=vss}
@@ -35,12 +35,12 @@ C {devices/lab_pin.sym} -20 160 0 0 {name=l12 sig_type=std_logic lab=ptail}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l13 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 160 0 1 {name=l14 sig_type=std_logic lab=vdd}
 T {100 uA tail, one a pair so that its noise is common mode; L = 4 keeps GM2's common mode out of the loop} 130 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 160 0 0 {name=Rsa2 W=1.41 L=6 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 160 0 0 {name=Rsa2 W=2.85 L=5.76 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 130 0 1 {name=l15 sig_type=std_logic lab=tail2}
 C {devices/lab_pin.sym} 700 190 0 1 {name=l16 sig_type=std_logic lab=sa2}
 C {devices/lab_pin.sym} 680 160 0 0 {name=l17 sig_type=std_logic lab=vss}
-T {1.6 kohm source resistor: Gm 0.38 mS from gm 1 mS} 830 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 160 0 0 {name=Rsb2 W=1.41 L=6 model=res_high_po spiceprefix=X mult=1}
+T {0.8 kohm source resistor: Gm about 0.5 mS from gm 1 mS, with less noise than 1.6 kohm} 830 140 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 160 0 0 {name=Rsb2 W=2.85 L=5.76 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 130 0 1 {name=l18 sig_type=std_logic lab=tail2}
 C {devices/lab_pin.sym} 1400 190 0 1 {name=l19 sig_type=std_logic lab=sb2}
 C {devices/lab_pin.sym} 1380 160 0 0 {name=l20 sig_type=std_logic lab=vss}

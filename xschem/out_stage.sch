@@ -48,11 +48,11 @@ C {sky130_fd_pr/res_high_po.sym} 1400 160 0 0 {name=Rzb W=2.85 L=213 model=res_h
 C {devices/lab_pin.sym} 1400 130 0 1 {name=l20 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1400 190 0 1 {name=l21 sig_type=std_logic lab=zb}
 C {devices/lab_pin.sym} 1380 160 0 0 {name=l22 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 320 0 0 {name=Cca model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 320 0 0 {name=Cca model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 290 0 1 {name=l23 sig_type=std_logic lab=za}
 C {devices/lab_pin.sym} 0 350 0 1 {name=l24 sig_type=std_logic lab=o1a}
-T {0.4 pF Miller: GBW near 70 MHz with Gm 0.38 mS} 130 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 700 320 0 0 {name=Ccb model=cap_mim_m3_1 W=14 L=14 MF=1 spiceprefix=X}
+T {0.58 pF Miller: GBW near 80 MHz with Gm 0.5 mS} 130 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 320 0 0 {name=Ccb model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 290 0 1 {name=l25 sig_type=std_logic lab=zb}
 C {devices/lab_pin.sym} 700 350 0 1 {name=l26 sig_type=std_logic lab=o1b}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 480 0 0 {name=Mt1 W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
@@ -139,7 +139,7 @@ C {devices/lab_pin.sym} -20 1280 0 0 {name=l87 sig_type=std_logic lab=nsink}
 C {devices/lab_pin.sym} 20 1310 0 1 {name=l88 sig_type=std_logic lab=nsd}
 C {devices/lab_pin.sym} 20 1280 0 1 {name=l89 sig_type=std_logic lab=vss}
 T {replica of the cmfb sinks, 1/3.5} 130 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 1280 0 0 {name=Rnd W=2.85 L=69 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 1280 0 0 {name=Rnd W=2.85 L=101 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 1250 0 1 {name=l90 sig_type=std_logic lab=nsd}
 C {devices/lab_pin.sym} 700 1310 0 1 {name=l91 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 680 1280 0 0 {name=l92 sig_type=std_logic lab=vss}
