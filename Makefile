@@ -11,7 +11,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 include mk/sequencer.mk
 
-.PHONY: all netlists function test pytest signoff clean
+.PHONY: all netlists function test pytest signoff clean speed dr1 dr2 dr3 dr4 dr5 dr6
 
 all: netlists sequencer
 
@@ -36,3 +36,44 @@ test: all pytest signoff
 
 clean:
 	rm -rf build spec
+
+# design-review runs: each records its result under runs/, a miss included
+VARIANT := $(PYTHON) tools/variant.py
+SIM := $(SIGNOFF) sim signoff/hall_fe.toml
+
+runs:
+	mkdir -p runs
+
+dr1: all runs
+	-$(VARIANT) --bench offset --corner tt --samples 0 --patch tests/cases/dr1_load_wider.patch \
+		--figure g400_uv --figure g100_uv --limit 1 --log runs/dr1.log > runs/dr1.txt; cat runs/dr1.txt
+
+dr2: all runs
+	-$(VARIANT) --bench offset --corner tt --samples 0 --patch tests/cases/dr2_tap_long.patch \
+		--figure g100_uv --limit 1 --log runs/dr2.log > runs/dr2.txt; cat runs/dr2.txt
+
+dr3: all runs
+	rm -f runs/dr3.txt
+	-for corner in ff_cold ss_cold; do for part in bias sense; do \
+		$(VARIANT) --bench offset --corner $$corner --samples 0 --patch tests/cases/dr3_$${part}_late.patch \
+			--figure g400_uv --figure g100_uv --limit 2 --log runs/dr3_$${corner}_$$part.log >> runs/dr3.txt; \
+	done; done; cat runs/dr3.txt
+
+dr4: all runs
+	-$(SIM) noise_detail --corner ss_hot > runs/dr4.txt 2>&1; cat runs/dr4.txt
+
+dr5: all runs
+	rm -f runs/dr5.txt
+	-for corner in ss_cold ff_cold; do $(SIM) startup --corner $$corner >> runs/dr5.txt 2>&1; done; cat runs/dr5.txt
+
+dr6: all runs
+	-$(SIM) bandwidth --corner ss_hot > runs/dr6.txt 2>&1; cat runs/dr6.txt
+
+# simulator speed of the function bench, a record and not a timed test
+speed: all runs
+	@{ /usr/bin/time -f "cpu_seconds = %U" $(SIM) function --corner tt; } > runs/speed.log 2>&1; \
+	cpu=$$(sed -n 's/^cpu_seconds = //p' runs/speed.log); \
+	span=$$(sed -n 's/^tran [^ ]* \([0-9.]*\)u.*/\1/p' bench/function.spice | head -1); \
+	echo "function bench at tt: $$cpu CPU seconds for $$span us simulated" > runs/speed.txt; \
+	awk -v c=$$cpu -v s=$$span 'BEGIN { printf "cpu_s_per_simulated_us = %.2f\n", c / s }' >> runs/speed.txt; \
+	cat runs/speed.txt

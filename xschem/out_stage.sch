@@ -66,11 +66,11 @@ C {devices/lab_pin.sym} 1420 510 0 1 {name=l35 sig_type=std_logic lab=sc2}
 C {devices/lab_pin.sym} 1380 480 0 0 {name=l36 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1420 450 0 1 {name=l37 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 480 0 1 {name=l38 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=Rcm[15:0] W=0.69 L=43 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 610 0 1 {name=l39 sig_type=std_logic lab=sc1,scm[1:15]}
-C {devices/lab_pin.sym} 0 670 0 1 {name=l40 sig_type=std_logic lab=scm[1:15],sc2}
+C {sky130_fd_pr/res_high_po.sym} 0 640 0 0 {name=Rcm[3:0] W=0.69 L=43 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 610 0 1 {name=l39 sig_type=std_logic lab=sc1,scm[1:3]}
+C {devices/lab_pin.sym} 0 670 0 1 {name=l40 sig_type=std_logic lab=scm[1:3],sc2}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l41 sig_type=std_logic lab=vss}
-T {333 kohm between the sources: low gm keeps the common-mode loop well inside the output pole} 130 620 0 0 0.2 0.2 {}
+T {83 kohm between the sources: a linear range of about 0.8 V} 130 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 640 0 0 {name=Mca W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 670 0 1 {name=l42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 680 640 0 0 {name=l43 sig_type=std_logic lab=centre}
@@ -121,18 +121,18 @@ C {devices/lab_pin.sym} -20 1120 0 0 {name=l75 sig_type=std_logic lab=nx}
 C {devices/lab_pin.sym} 20 1150 0 1 {name=l76 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1120 0 1 {name=l77 sig_type=std_logic lab=vss}
 T {sum of the reference-side currents; lvt and wide, so that the low clamp keeps its headroom} 130 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1120 0 0 {name=Mny W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1120 0 0 {name=Mny W=16 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 1090 0 1 {name=l78 sig_type=std_logic lab=nsink}
 C {devices/lab_pin.sym} 680 1120 0 0 {name=l79 sig_type=std_logic lab=nx}
 C {devices/lab_pin.sym} 720 1150 0 1 {name=l80 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 1120 0 1 {name=l81 sig_type=std_logic lab=vss}
-T {half of it taken from the fixed current: halves the fast common-mode gain} 830 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1120 0 0 {name=Mt5 W=34 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {taken from the fixed current} 830 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1120 0 0 {name=Mt5 W=45 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1150 0 1 {name=l82 sig_type=std_logic lab=nsink}
 C {devices/lab_pin.sym} 1380 1120 0 0 {name=l83 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1420 1090 0 1 {name=l84 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 1120 0 1 {name=l85 sig_type=std_logic lab=vdd}
-T {42.5 uA fixed current into the sink replica; the trim takes about 3.5 uA of it} 1530 1100 0 0 0.2 0.2 {}
+T {56 uA fixed current into the sink replica; the trim takes about 0.7 uA of it} 1530 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=Mnd W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1250 0 1 {name=l86 sig_type=std_logic lab=nsink}
 C {devices/lab_pin.sym} -20 1280 0 0 {name=l87 sig_type=std_logic lab=nsink}
@@ -174,17 +174,17 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1600 0 0 {name=Ci model=cap_mim_m3_1 W=70 
 C {devices/lab_pin.sym} 700 1570 0 1 {name=l113 sig_type=std_logic lab=cmi}
 C {devices/lab_pin.sym} 700 1630 0 1 {name=l114 sig_type=std_logic lab=vss}
 T {10 pF integrator: the trim crosses over near 200 kHz, far under the common-mode loop} 830 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1600 0 0 {name=Mnc W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1600 0 0 {name=Mnc W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1570 0 1 {name=l115 sig_type=std_logic lab=nsink}
 C {devices/lab_pin.sym} 1380 1600 0 0 {name=l116 sig_type=std_logic lab=cmi}
 C {devices/lab_pin.sym} 1420 1630 0 1 {name=l117 sig_type=std_logic lab=ncs}
 C {devices/lab_pin.sym} 1420 1600 0 1 {name=l118 sig_type=std_logic lab=vss}
 T {current taken from the sink replica; lvt, so that the amplifier never rails} 1530 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 1760 0 0 {name=Rnc W=0.69 L=106 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 1730 0 1 {name=l119 sig_type=std_logic lab=ncs}
-C {devices/lab_pin.sym} 0 1790 0 1 {name=l120 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_high_po.sym} 0 1760 0 0 {name=Rnc[11:0] W=0.69 L=84 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 1730 0 1 {name=l119 sig_type=std_logic lab=ncs,ncr[1:11]}
+C {devices/lab_pin.sym} 0 1790 0 1 {name=l120 sig_type=std_logic lab=ncr[1:11],vss}
 C {devices/lab_pin.sym} -20 1760 0 0 {name=l121 sig_type=std_logic lab=vss}
-T {50 kohm: about 10 uA of trim range at 20 uS} 130 1740 0 0 0.2 0.2 {}
+T {480 kohm: the trim spans about 1.4 uA, 5 uA at the sinks, which the fast loop absorbs without railing} 130 1740 0 0 0.2 0.2 {}
 C {devices/capa.sym} 700 1760 0 0 {name=Cwoutp m=1 value=20f footprint=1206 device="wire load estimate"}
 C {devices/lab_pin.sym} 700 1730 0 1 {name=l122 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 700 1790 0 1 {name=l123 sig_type=std_logic lab=vss}
@@ -202,3 +202,10 @@ C {devices/lab_pin.sym} 700 2370 0 1 {name=l130 sig_type=std_logic lab=sta,str[1
 C {devices/lab_pin.sym} 700 2430 0 1 {name=l131 sig_type=std_logic lab=str[1:11],stb}
 C {devices/lab_pin.sym} 680 2400 0 0 {name=l132 sig_type=std_logic lab=vss}
 T {250 kohm between the sources: about 4 uS, so the trim stays slow} 830 2380 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 2600 0 0 {name=Cma model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 2570 0 1 {name=l133 sig_type=std_logic lab=centre}
+C {devices/lab_pin.sym} 0 2630 0 1 {name=l134 sig_type=std_logic lab=o1a}
+T {3 pF from the centre: Miller capacitance for the common mode alone, so the fast feedback can be strong} 130 2580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 2600 0 0 {name=Cmb model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 700 2570 0 1 {name=l135 sig_type=std_logic lab=centre}
+C {devices/lab_pin.sym} 700 2630 0 1 {name=l136 sig_type=std_logic lab=o1b}

@@ -1,0 +1,108 @@
+Design notes
+============
+
+Each note records a failure met while the first cut was designed at the
+typical corner, with its cause and the fix that the schematics now carry. The
+figures come from ngspice runs of the schematics (operating point, .ac loop
+gain or transient, as named).
+
+First-stage loads in triode
+---------------------------
+
+The first operating point put both first-stage outputs at the supply and the
+outputs of the amplifier at ground. The PMOS cascode gate (pcas) sat at 0.53 V,
+so the cascodes pulled their sources up to 1.75 V and the 25 uA loads ran in
+triode with 6 uA. The pcas diode is now a narrow, long lvt device (W/L = 1/2.5),
+which puts pcas near 0.44 V and leaves the loads about 0.45 V.
+
+Common-mode feedback with no headroom
+-------------------------------------
+
+A PMOS pair fed the sink replica diode directly. With the replica's gate near
+1.1 V and the pair's sources near 1.1 V, the pair ran in triode and the
+common-mode loop lost its range. The pairs now steer their reference-side
+currents into an NMOS diode (nx), whose mirror takes current from a fixed PMOS
+source that feeds the replica. The nx mirror is lvt so that the low clamp keeps
+its headroom.
+
+Folding nodes too low
+---------------------
+
+With ncas at 1.25 V the folding nodes sat at 0.46 V and the sinks ran in
+triode, so the common-mode feedback saturated while the centre stayed 90 mV off.
+The ncas stack now uses 55 string units and the sinks are wider, which puts the
+folding nodes near 0.55 V.
+
+Open-loop gain of 83 dB
+-----------------------
+
+The static gain at gain 400 was 3.5 % low. The loop gain, measured with the loop
+broken at GM2's inputs, was 31 dB at gain 400. The loads were near triode and
+the cascodes were short. Every PMOS mirror now has L = 2 um, the NMOS cascodes
+L = 2 um, and the output stage runs 150 uA a side with wider devices. The
+open-loop gain is now about 94 dB in one static phase.
+
+Common-mode oscillation
+-----------------------
+
+The first transient oscillated rail to rail in common mode with a period of
+about 0.5 us. Two causes were found with .ac runs of the common-mode loop:
+
+- GM2's input common mode is the output common mode, so a tail with a finite
+  output conductance forms a positive common-mode loop. The lvt tail
+  (10 uS) made it as strong as the common-mode feedback. The tails are now
+  regular PMOS devices of L = 4 um (2 uS).
+- The sink gates, 5 pF in all, sat on a 10 kohm replica node, a pole near
+  3 MHz inside a loop whose crossover was near 20 MHz. The common-mode feedback
+  now drives small separate sinks (W/L = 28/1) beside fixed sinks.
+
+A loop gain measured by breaking the loop at the feedback amplifier's input
+includes the positive loop of the first cause, so its sign was misleading. The
+common-mode loop is now broken between the outputs and the string.
+
+The fast common-mode feedback then needed a low gain to stay inside the output
+pole. Its DC accuracy comes from a slow integrating trim, which holds the centre
+within a few millivolts of vpcm. The trim amplifier is degenerated (250 kohm
+between split tails) so that its gain stays low while its 10 uA slews the 10 pF
+integrator in about 1 us at power-up; a first version with 0.3 uA of tail left
+the centre 0.3 V off for 25 us after start-up. The common-mode loop now
+crosses near 3 MHz with about 78 degrees of margin at tt.
+
+Clamp leakage
+-------------
+
+The clamp pairs of the common-mode feedback were not fully steered in normal
+operation: the low clamp's off side carried 4 uA and added about 80 uS to the
+common-mode gain, which cut the margin to 15 degrees. The clamp devices are now
+wider, the low clamp's threshold sits 2/22 of the plate voltage above the low
+bias terminal, and the high clamp compares the centre with the plate drive node,
+0.43 V away.
+
+Outputs stuck at the supply
+---------------------------
+
+After the fast common-mode gain was halved, a start-up from both outputs at the
+supply stayed there: with GM2 off, the sinks still exceeded GM1's current plus
+the loads by about 1 uA. The high clamp now carries 40 uA, which takes about
+70 uA a side off the sinks once the centre passes the plate drive node. The same
+start-up then leaves the supply within 1 us at tt.
+
+Output common mode followed the bias switches
+---------------------------------------------
+
+vpcm and the output common mode were first taken from the plate drive node,
+which includes the bias switches' resistance. At ss, 1.62 V and -40 C the
+switches added about 500 ohm and moved the output common mode to 0.92 V. vpcm
+is now the average of the plate's two bias terminals, sensed through their own
+switches, and the bias-in switches are larger. The output common mode is now
+0.74 to 0.82 V over the four sign-off corners (operating point, static phase 0).
+
+Noise of 30.2 nV/rtHz
+---------------------
+
+The first noise estimate at tt was 30.2 nV/rtHz. The .noise contributions showed
+the sinks' degeneration resistors first (8.6 nV/rtHz each for the common-mode
+sinks) and the GM source resistors next. The sink degeneration now drops 0.3 V
+instead of 0.2 V, and the GM source resistors are 0.8 kohm instead of 1.6 kohm,
+with the Miller capacitors raised to 0.58 pF to keep the GBW near 70 MHz. The
+estimate at tt is now 24.1 nV/rtHz at gain 400.

@@ -1,0 +1,148 @@
+Design review
+=============
+
+The plan of the Hall front end was read against the specification before any
+design work. Each finding below gives the failing case, its severity, the fix
+that the design carries, and the test or run that covers it. The runs named in
+the last column are make targets whose records are kept under ``runs/``, with
+failures kept as well. Their results are in `Recorded runs`_.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - DR1
+     - A 0.15 uA imbalance of the first-stage PMOS loads stays at DC and
+       gives 0.4 to 0.5 mV of input offset at gain 400.
+     - serious
+     - A second current chopper (B) at the PMOS cascode sources, so the load
+       mismatch is chopped. Cascodes of L = 1 to 2 um keep the folding nodes
+       at high impedance.
+     - ``make dr1``: offset at tt with mismatch off, one load 1 % wider; the
+       residual must move by less than 1 uV.
+   * - DR2
+     - A level-shift sink at the string centre puts 3.5 mV across each tap
+       section, so a section mismatch of 0.5 to 0.8 % gives 53 to 86 uV at
+       gain 100.
+     - serious
+     - Two half sinks at t100p and t100n, swapped on chop_out. No DC flows in
+       the tap sections, and the sinks' own mismatch leaves as ripple.
+     - ``make dr2``: offset at tt, gain 100, mismatch off, one t100-to-centre
+       section 1 % longer; the residual must move by less than 1 uV.
+   * - DR3
+     - A slot-0 sample held on GM1 catches part of the bias step and the sense
+       switches' injection, and all four phases rectify it into one sign.
+     - serious
+     - Slot 0 shorts the inputs of GM1 and GM2 instead of holding them. The
+       bias rotates on the falling clock edge inside slot 0, and chop_out
+       changes at the rising edge that starts slot 0.
+     - ``make dr3``: offset at ff_cold and ss_cold with about 50 ps added to
+       the bias drivers and, separately, to the sense drivers; the residual
+       must move by less than 2 uV.
+   * - DR4
+     - Split tails and a low Gm at 105 C with high resistors put the input
+       noise at 31 to 33 nV/rtHz.
+     - serious
+     - One tail for each GM pair with a resistor in series with each source,
+       so tail noise is common mode.
+     - ``make dr4``: noise at ss_hot in both ranges with the noise of each
+       device printed.
+   * - DR5
+     - With both outputs near the supply, GM2 runs out of headroom and the
+       channel holds a stable wrong state.
+     - serious
+     - The common-mode feedback acts on the first-stage sinks. A high clamp
+       takes about 70 uA a side off the sinks once the centre passes the plate
+       drive node, which frees the outputs.
+     - ``make dr5``: start-up with both outputs at the supply at ss_cold and
+       ff_cold.
+   * - DR6
+     - Shorting slot 0 leaves 7/8 of the loop's GBW, so at ss_hot the
+       bandwidth falls under both rows.
+     - serious
+     - GBW of about 80 MHz at tt in one static phase (0.4 pF Miller
+       capacitors with Gm of 0.38 mS).
+     - ``make dr6``: bandwidth at ss_hot in both ranges.
+   * - DR7
+     - The chopped offsets are about 8 mV at 3 sigma, so the ripple is about
+       0.5 V and the ss_cold swing needs 0.40 to 1.04 V.
+     - minor
+     - Ripple and swing are budgeted from the kit's mismatch constants. The
+       150 mV stretch row is expected to stay unmet without a ripple
+       reduction loop, which the specification does not ask for.
+     - The ripple figure of the offset bench over its mismatch samples.
+   * - DR8
+     - A fixed level shift puts GM2's input 70 to 120 mV away from GM1's, a
+       Gm1/Gm2 error of 0.1 to 0.3 %.
+     - minor
+     - The common-mode feedback holds the string centre at vpcm, the average
+       of the plate's two bias terminals, which is GM1's input common mode.
+       The half sinks carry vpcm over a replica of RF, so the outputs land
+       near the plate's high terminal.
+     - The noise and stability benches print the operating point. Not yet
+       run at every corner and supply.
+   * - DR9
+     - In a static phase nothing cancels the plate's 2 mV, so the noise and
+       stability benches sit at twice full scale.
+     - minor
+     - Both benches apply the field that cancels the plate's offset.
+     - Both decks print the differential output of their operating point,
+       which must stay under 40 mV.
+   * - DR10
+     - 4.4 us a point is 3 loop time constants at gain 400 at ss_hot, which
+       leaves about 2 % of full scale on the first point.
+     - minor
+     - At least 7 loop time constants a point.
+     - Linearity at ss_hot at two run lengths. Not yet run.
+
+Cases of the second review
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - 1
+     - The output common mode was 4/9 of the supply, 0.72 to 0.88 V, and no
+       row checked it.
+     - serious
+     - The common mode now follows the plate's bias terminals instead of the
+       supply (vpcm is their average, and the outputs sit near twice vpcm).
+     - The project row ``vcm`` holds the function bench's ``vcm_v`` within
+       0.75 to 0.85 V at every corner.
+   * - 2
+     - A common-mode range of 50 uA only balances the deficit with both
+       outputs at the supply, so a few percent of sink mismatch keeps the
+       channel latched.
+     - serious
+     - The high clamp takes about 70 uA a side off the first-stage sinks, and
+       the slow centre trim adds up to 10 uA more. Both act ahead of chopper
+       A, so their mismatch is chopped.
+     - The startup bench from both outputs at the supply; with mismatch, the
+       project row ``startup_mismatch``.
+   * - 3
+     - The gain-100 noise and stability benches could analyse the gain-400
+       circuit, because range_s needs clock edges.
+     - serious
+     - The static benches drive the analog core's switch controls directly,
+       with the feedback taps of the range under test.
+     - The noise and stability benches print the low-frequency closed-loop
+       gain of each range, held by project rows.
+
+Recorded runs
+-------------
+
+Not yet recorded.

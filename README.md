@@ -1,0 +1,88 @@
+# Kabmag Hall front end
+
+The Hall front end (`hall_fe`) is the Hall-effect current and rotor-position
+channel of a motor-control microcontroller, at transistor level on SKY130
+(1.8 V devices only, 1.62 to 1.98 V, -40 to 105 C). It reads a four-terminal
+Hall plate with signal-chopped spinning current: a cascoded PMOS mirror drives
+0.4 mA through a transmission-gate spinning matrix at 4 MHz, which moves the
+Hall voltage to the chopping frequency while the plate offset stays at DC. A
+chopped current-feedback instrumentation amplifier then demodulates the Hall
+signal inside its first stage, so the plate and amplifier offsets leave as
+triangular ripple. The gain is Av = (Gm1/Gm2)(1 + 2RF/RG), 400 or 100 by the
+range pin, taken from the plate's sense terminals, and the differential output
+drives 10 pF per side near 0.8 V of common mode.
+
+## Block diagram
+
+```
+ iref 10 uA -> bias -------------------------------------------- biases, vpcm, level-shift current
+ vdd -> plate_drive (0.4 mA) -> spin_matrix <-> pa pb pc pd (plate)
+                                    | sense +/-, vhi/vlo (bias terminals)
+ clk, en, range -> sequencer        v
+   bias[3:0] sense[3:0] ------> gm_core: GM1 ---+
+   fb400/fb100[1:0] shorted ---> chop_fb -> GM2 -+--> fold_cascode (choppers A, B) -> out_stage + CMFB -> outp, outn
+   chop_out ------------------------------------^                                       |
+                                   chop_fb <-- taps t400, t100 <-- rstring (half sinks) <-+
+```
+
+| Block | File | Function |
+|---|---|---|
+| bias | xschem/bias.sch | reference mirrors, cascode gates, vpcm from the plate's bias terminals, level-shift current |
+| plate_drive | xschem/plate_drive.sch | 0.4 mA cascoded PMOS mirror |
+| spin_matrix | xschem/spin_matrix.sch | bias, sense and slot-0 short switches with their drivers |
+| gm_core | xschem/gm_core.sch | GM1 and GM2, source-degenerated PMOS pairs, one tail each |
+| chop_fb | xschem/chop_fb.sch | GM2's input chopper and range selection |
+| fold_cascode | xschem/fold_cascode.sch | folded cascode with current choppers A and B |
+| out_stage | xschem/out_stage.sch | class-A outputs, Miller compensation, common-mode feedback |
+| rstring | xschem/rstring.sch | RF/RG string of 1 kohm units, half sinks swapped on chop_out |
+| sequencer | rtl/sequencer.sv | spinning and chopping phases from the 64 MHz clock |
+| top level | spice/hall_fe.spice | `hall_core` (analog) and `hall_fe` (with the sequencer's co-simulation view) |
+
+## Ports
+
+| Port | Direction | Function |
+|---|---|---|
+| vdd, vss | supply | 1.62 to 1.98 V |
+| clk | input | 64 MHz clock |
+| en | input | low holds the sequencer in reset, with the amplifier closed in phase 0 |
+| range | input | 0 selects gain 400 (+/-25 mT), 1 selects gain 100 (+/-100 mT) |
+| iref | input | 10 uA into the pin |
+| pa, pb, pc, pd | analog | the plate's terminals, in ring order |
+| outp, outn | output | +/-0.4 V differential full scale into 10 pF per side |
+
+## Results
+
+Figures from schematic simulations of the first cut, typical corner (tt, 1.8 V,
+27 C), each from the named bench run by `signoff sim signoff/hall_fe.toml BENCH
+--corner tt`. Rows still open are listed in `signoff/pending`.
+
+RESULTS_TABLE
+
+## Commands
+
+The main job, the function bench at the typical corner, prints the field read
+back from the outputs at +/-10 mT:
+
+    make function
+
+The tests run the measurement tests and then `signoff run` on every
+configuration in `signoff/`:
+
+    make test
+
+`make all` builds the netlists of the xschem cells and the sequencer's Icarus
+build. The design-review runs are `make dr1` to `make dr6`, and `make speed`
+records the simulator's speed. Each writes its record under `runs/`.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off tool of the flow, on the path. Only
+`SIGNOFF PASS` on its last line is signed off. `SIGNOFF OPEN` means that every
+failing item is on the list of open items in `signoff/pending`, which CI prints.
+
+## Tools
+
+ngspice 45 with XSPICE and its Icarus co-simulation, xschem with the SKY130
+symbols, Icarus Verilog, Python 3 with numpy, scipy and pytest, and the SKY130
+kit under `$PDK_ROOT`. `.ci/run` installs the Python packages and the Debian
+packages that the build uses.
