@@ -41,11 +41,14 @@ T {vpcm} 95 34 0 1 0.15 0.15 {}
 B 5 117.5 57.5 122.5 62.5 {name=vlow dir=inout}
 L 7 120 60 100 60 {}
 T {vlow} 95 54 0 1 0.15 0.15 {}
-B 5 117.5 77.5 122.5 82.5 {name=nls dir=inout}
+B 5 117.5 77.5 122.5 82.5 {name=vclamp dir=inout}
 L 7 120 80 100 80 {}
-T {nls} 95 74 0 1 0.15 0.15 {}
-B 5 117.5 97.5 122.5 102.5 {name=nsinkb dir=inout}
+T {vclamp} 95 74 0 1 0.15 0.15 {}
+B 5 117.5 97.5 122.5 102.5 {name=nls dir=inout}
 L 7 120 100 100 100 {}
-T {nsinkb} 95 94 0 1 0.15 0.15 {}
+T {nls} 95 94 0 1 0.15 0.15 {}
+B 5 117.5 117.5 122.5 122.5 {name=nsinkb dir=inout}
+L 7 120 120 100 120 {}
+T {nsinkb} 95 114 0 1 0.15 0.15 {}
 T {@symname} 0 -40 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 145 0 0 0.2 0.2 {hcenter=true}

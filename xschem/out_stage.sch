@@ -88,7 +88,7 @@ C {devices/lab_pin.sym} 20 830 0 1 {name=l50 sig_type=std_logic lab=sc3}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l51 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l52 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l53 sig_type=std_logic lab=vdd}
-T {high clamp, 40 uA: takes the sinks down when the centre passes vclamp (vm), which frees the outputs from the supply; wide, and 0.43 V away, so that it is fully off in normal operation} 130 780 0 0 0.2 0.2 {}
+T {high clamp, 40 uA: takes the sinks down when the centre passes vclamp, which frees the outputs from the supply; wide, and 0.29 V away, so that it is fully off in normal operation} 130 780 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 800 0 0 {name=Mcc W=32 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 830 0 1 {name=l54 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 680 800 0 0 {name=l55 sig_type=std_logic lab=centre}
