@@ -59,8 +59,12 @@ dr3: all runs
 			--figure g400_uv --figure g100_uv --limit 2 --log runs/dr3_$${corner}_$$part.log >> runs/dr3.txt; \
 	done; done; cat runs/dr3.txt
 
+NOISE_RUN := build/signoff/hall_fe.sim.noise/spec/noise/ss_hot
+
 dr4: all runs
-	-$(SIM) noise_detail --corner ss_hot > runs/dr4.txt 2>&1; cat runs/dr4.txt
+	-$(SIM) noise --corner ss_hot > runs/dr4.txt 2>&1; \
+	$(PYTHON) tools/noise_table.py $(NOISE_RUN)/noise_g400_detail.txt $(NOISE_RUN)/noise_g100_detail.txt >> runs/dr4.txt 2>&1; \
+	cat runs/dr4.txt
 
 dr5: all runs
 	rm -f runs/dr5.txt

@@ -1,0 +1,78 @@
+Hall front end bandwidth bench, 2 mT step at gain 400 then 8 mT step at gain 100
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+
+* no .temp here, because a deck's own .temp overrides the corner temperature
+.include ../spice/hall_fe.spice
+.include ../spice/sequencer_cosim.spice
+.include ../bench/hall_plate.spice
+.include ../build/xschem/bias.spice
+.include ../build/xschem/plate_drive.spice
+.include ../build/xschem/spin_matrix.spice
+.include ../build/xschem/gm_core.spice
+.include ../build/xschem/chop_fb.spice
+.include ../build/xschem/fold_cascode.spice
+.include ../build/xschem/out_stage.spice
+.include ../build/xschem/rstring.spice
+
+
+* supply and reference current
+vsupply vdd 0 {vdd}
+vreference reference 0 {vdd}
+iref_source reference iref 10u
+riref reference iref 5meg
+
+* clock, enable and range
+* The co-simulated sequencer starts once per ngspice process, with no reset and
+* no second instance, so both ranges share one run and range rises at 20 us.
+vclock clock_source 0 pulse(0 {vdd} 5n 0.2n 0.2n 7.6125n 15.625n)
+rclock clock_source clk 50
+venable enable_source 0 pwl(0 0 0.2u 0 0.201u {vdd})
+renable enable_source en 1k
+vrange range_source 0 pwl(0 0 20u 0 20.001u {vdd})
+rrange range_source range 1k
+
+* field in mT
+vfield bfield 0 pwl(0 0 10u 0 10.01u 2 20u 2 20.01u 0 26u 0 26.01u 8 34u 8)
+
+xdut vdd 0 clk en range iref pa pb pc pd outp outn hall_fe
+xplate pa pb pc pd bfield hall_plate
+cloadp outp 0 10p
+cloadn outn 0 10p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save vdd range bfield outp outn xdut.chop
+tran 0.5n 34u
+
+let b = v(bfield)
+let vd = v(outp) - v(outn)
+let chop = v(xdut.chop)
+
+* split the record where range rises
+let count = length(time)
+let split = floor(count - mean(v(range) gt v(vdd) / 2) * count + 0.5)
+let before = split - 1
+let last = count - 1
+
+setplot new
+let time = tran1.time[0, tran1.before]
+let b = tran1.b[0, tran1.before]
+let vd = tran1.vd[0, tran1.before]
+let chop = tran1.chop[0, tran1.before]
+setscale time
+wrdata bandwidth_g400.txt b vd chop
+
+setplot new
+let time = tran1.time[tran1.split, tran1.last]
+let b = tran1.b[tran1.split, tran1.last]
+let vd = tran1.vd[tran1.split, tran1.last]
+let chop = tran1.chop[tran1.split, tran1.last]
+setscale time
+wrdata bandwidth_g100.txt b vd chop
+.endc
+
+.end

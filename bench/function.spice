@@ -1,0 +1,55 @@
+Hall front end function bench, gain 400, +10 mT then -10 mT
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+
+* no .temp here, because a deck's own .temp overrides the corner temperature
+.include ../spice/hall_fe.spice
+.include ../spice/sequencer_cosim.spice
+.include ../bench/hall_plate.spice
+.include ../build/xschem/bias.spice
+.include ../build/xschem/plate_drive.spice
+.include ../build/xschem/spin_matrix.spice
+.include ../build/xschem/gm_core.spice
+.include ../build/xschem/chop_fb.spice
+.include ../build/xschem/fold_cascode.spice
+.include ../build/xschem/out_stage.spice
+.include ../build/xschem/rstring.spice
+
+* supply and reference current
+vsupply vdd 0 {vdd}
+vreference reference 0 {vdd}
+iref_source reference iref 10u
+riref reference iref 5meg
+
+* clock, enable and range
+vclock clock_source 0 pulse(0 {vdd} 5n 0.2n 0.2n 7.6125n 15.625n)
+rclock clock_source clk 50
+venable enable_source 0 pwl(0 0 0.2u 0 0.201u {vdd})
+renable enable_source en 1k
+vrange range_source 0 0
+rrange range_source range 1k
+
+* field in mT
+vfield bfield 0 pwl(0 10 12u 10 12.01u -10 22u -10)
+
+xdut vdd 0 clk en range iref pa pb pc pd outp outn hall_fe
+xplate pa pb pc pd bfield hall_plate
+cloadp outp 0 10p
+cloadn outn 0 10p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save bfield outp outn xdut.chop
+tran 0.5n 22u
+
+let b = v(bfield)
+let vd = v(outp) - v(outn)
+let vc = (v(outp) + v(outn)) / 2
+let chop = v(xdut.chop)
+wrdata function.txt b vd vc chop
+.endc
+
+.end

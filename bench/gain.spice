@@ -1,0 +1,84 @@
+Hall front end gain bench, +/-12.5 mT at gain 400 then +/-50 mT at gain 100
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+
+* no .temp here, because a deck's own .temp overrides the corner temperature
+.include ../spice/hall_fe.spice
+.include ../spice/sequencer_cosim.spice
+.include ../bench/hall_plate.spice
+.include ../build/xschem/bias.spice
+.include ../build/xschem/plate_drive.spice
+.include ../build/xschem/spin_matrix.spice
+.include ../build/xschem/gm_core.spice
+.include ../build/xschem/chop_fb.spice
+.include ../build/xschem/fold_cascode.spice
+.include ../build/xschem/out_stage.spice
+.include ../build/xschem/rstring.spice
+
+
+* supply and reference current
+vsupply vdd 0 {vdd}
+vreference reference 0 {vdd}
+iref_source reference iref 10u
+riref reference iref 5meg
+
+* clock, enable and range
+* The co-simulated sequencer starts once per ngspice process, with no reset and
+* no second instance, so both ranges share one run and range rises at 22 us.
+vclock clock_source 0 pulse(0 {vdd} 5n 0.2n 0.2n 7.6125n 15.625n)
+rclock clock_source clk 50
+venable enable_source 0 pwl(0 0 0.2u 0 0.201u {vdd})
+renable enable_source en 1k
+vrange range_source 0 pwl(0 0 22u 0 22.001u {vdd})
+rrange range_source range 1k
+
+* field in mT
+vfield bfield 0 pwl(0 12.5 12u 12.5 12.01u -12.5 22u -12.5 22.01u 50 32u 50 32.01u -50 42u -50)
+
+xdut vdd 0 clk en range iref pa pb pc pd outp outn hall_fe
+xplate pa pb pc pd bfield hall_plate
+cloadp outp 0 10p
+cloadn outn 0 10p
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save vdd range bfield outp outn xdut.xcore.in1p xdut.xcore.in1n xdut.chop xdut.shorted
+tran 0.5n 42u
+
+let b = v(bfield)
+let vd = v(outp) - v(outn)
+let vs = v(xdut.xcore.in1p) - v(xdut.xcore.in1n)
+let chop = v(xdut.chop)
+let short = v(xdut.shorted)
+
+* split the record where range rises
+let count = length(time)
+let split = floor(count - mean(v(range) gt v(vdd) / 2) * count + 0.5)
+let before = split - 1
+let last = count - 1
+
+setplot new
+let time = tran1.time[0, tran1.before]
+let b = tran1.b[0, tran1.before]
+let vd = tran1.vd[0, tran1.before]
+let vs = tran1.vs[0, tran1.before]
+let chop = tran1.chop[0, tran1.before]
+let short = tran1.short[0, tran1.before]
+setscale time
+wrdata gain_g400.txt b vd vs chop short
+
+setplot new
+let time = tran1.time[tran1.split, tran1.last]
+let b = tran1.b[tran1.split, tran1.last]
+let vd = tran1.vd[tran1.split, tran1.last]
+let vs = tran1.vs[tran1.split, tran1.last]
+let chop = tran1.chop[tran1.split, tran1.last]
+let short = tran1.short[tran1.split, tran1.last]
+setscale time
+wrdata gain_g100.txt b vd vs chop short
+.endc
+
+.end

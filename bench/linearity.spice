@@ -1,0 +1,108 @@
+Hall front end linearity bench, nine fields at gain 400 then nine at gain 100
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+
+* field point lengths
+* Each gain-400 point settles for 8 us, 7 loop time constants at ss_hot, before
+* the measurement averages its last 8 chopping periods (2 us). The gain-100 loop
+* is four times faster, so its points are half as long.
+.param point400=10u
+.param point100=5u
+* extra time on the first point for start-up after en rises
+.param lead=5u
+
+* no .temp here, because a deck's own .temp overrides the corner temperature
+.include ../spice/hall_fe.spice
+.include ../spice/sequencer_cosim.spice
+.include ../bench/hall_plate.spice
+.include ../build/xschem/bias.spice
+.include ../build/xschem/plate_drive.spice
+.include ../build/xschem/spin_matrix.spice
+.include ../build/xschem/gm_core.spice
+.include ../build/xschem/chop_fb.spice
+.include ../build/xschem/fold_cascode.spice
+.include ../build/xschem/out_stage.spice
+.include ../build/xschem/rstring.spice
+
+
+* supply and reference current
+vsupply vdd 0 {vdd}
+vreference reference 0 {vdd}
+iref_source reference iref 10u
+riref reference iref 5meg
+
+* clock, enable and range
+* The co-simulated sequencer starts once per ngspice process, with no reset and
+* no second instance, so both ranges share one run and range rises after the
+* ninth point.
+vclock clock_source 0 pulse(0 {vdd} 5n 0.2n 0.2n 7.6125n 15.625n)
+rclock clock_source clk 50
+venable enable_source 0 pwl(0 0 0.2u 0 0.201u {vdd})
+renable enable_source en 1k
+vrange range_source 0 pwl(0 0 {lead+9*point400} 0 {lead+9*point400+1e-9} {vdd})
+rrange range_source range 1k
+
+* field in mT, -25 to +25 at gain 400 then -100 to +100 at gain 100
+vfield bfield 0 pwl(0 -25
++ {lead+1*point400} -25 {lead+1*point400+1e-8} -18.75
++ {lead+2*point400} -18.75 {lead+2*point400+1e-8} -12.5
++ {lead+3*point400} -12.5 {lead+3*point400+1e-8} -6.25
++ {lead+4*point400} -6.25 {lead+4*point400+1e-8} 0
++ {lead+5*point400} 0 {lead+5*point400+1e-8} 6.25
++ {lead+6*point400} 6.25 {lead+6*point400+1e-8} 12.5
++ {lead+7*point400} 12.5 {lead+7*point400+1e-8} 18.75
++ {lead+8*point400} 18.75 {lead+8*point400+1e-8} 25
++ {lead+9*point400} 25 {lead+9*point400+1e-8} -100
++ {lead+9*point400+1*point100} -100 {lead+9*point400+1*point100+1e-8} -75
++ {lead+9*point400+2*point100} -75 {lead+9*point400+2*point100+1e-8} -50
++ {lead+9*point400+3*point100} -50 {lead+9*point400+3*point100+1e-8} -25
++ {lead+9*point400+4*point100} -25 {lead+9*point400+4*point100+1e-8} 0
++ {lead+9*point400+5*point100} 0 {lead+9*point400+5*point100+1e-8} 25
++ {lead+9*point400+6*point100} 25 {lead+9*point400+6*point100+1e-8} 50
++ {lead+9*point400+7*point100} 50 {lead+9*point400+7*point100+1e-8} 75
++ {lead+9*point400+8*point100} 75 {lead+9*point400+8*point100+1e-8} 100
++ {lead+9*point400+9*point100} 100)
+
+xdut vdd 0 clk en range iref pa pb pc pd outp outn hall_fe
+xplate pa pb pc pd bfield hall_plate
+cloadp outp 0 10p
+cloadn outn 0 10p
+
+.tran 0.5n {lead+9*point400+9*point100}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save vdd range bfield outp outn xdut.chop
+run
+
+let b = v(bfield)
+let vd = v(outp) - v(outn)
+let chop = v(xdut.chop)
+
+* split the record where range rises
+let count = length(time)
+let split = floor(count - mean(v(range) gt v(vdd) / 2) * count + 0.5)
+let before = split - 1
+let last = count - 1
+
+setplot new
+let time = tran1.time[0, tran1.before]
+let b = tran1.b[0, tran1.before]
+let vd = tran1.vd[0, tran1.before]
+let chop = tran1.chop[0, tran1.before]
+setscale time
+wrdata linearity_g400.txt b vd chop
+
+setplot new
+let time = tran1.time[tran1.split, tran1.last]
+let b = tran1.b[tran1.split, tran1.last]
+let vd = tran1.vd[tran1.split, tran1.last]
+let chop = tran1.chop[tran1.split, tran1.last]
+setscale time
+wrdata linearity_g100.txt b vd chop
+.endc
+
+.end

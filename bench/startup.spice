@@ -1,0 +1,72 @@
+Hall front end start-up bench, 10 us supply ramp, +10 mT, gain 400
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+
+* no .temp here, because a deck's own .temp overrides the corner temperature
+.include ../spice/hall_fe.spice
+.include ../spice/sequencer_cosim.spice
+.include ../bench/hall_plate.spice
+.include ../build/xschem/bias.spice
+.include ../build/xschem/plate_drive.spice
+.include ../build/xschem/spin_matrix.spice
+.include ../build/xschem/gm_core.spice
+.include ../build/xschem/chop_fb.spice
+.include ../build/xschem/fold_cascode.spice
+.include ../build/xschem/out_stage.spice
+.include ../build/xschem/rstring.spice
+
+
+* supply, reference current and pins
+* The reference current ramps with the supply, and en is pulled up to it.
+vsupply vdd 0 pwl(0 0 10u {vdd})
+iref_source vdd iref pwl(0 0 10u 10u)
+riref vdd iref 5meg
+vclock clock_source 0 pulse(0 {vdd} 5n 0.2n 0.2n 7.6125n 15.625n)
+rclock clock_source clk 50
+renable vdd en 1k
+rrange range 0 1k
+
+* field in mT
+vfield bfield 0 pwl(0 10 35u 10)
+
+* channel starting with every node at 0 V
+xdut vdd 0 clk en range iref pa pb pc pd outp outn hall_fe
+xplate pa pb pc pd bfield hall_plate
+cloadp outp 0 10p
+cloadn outn 0 10p
+
+* channel starting with both outputs at the supply
+* The co-simulated sequencer starts once per ngspice process, so this second
+* hall_core takes its controls from the sequencer inside xdut, and both starts
+* share one run.
+iref_high vdd iref_high pwl(0 0 10u 10u)
+riref_high vdd iref_high 5meg
+xhigh vdd 0 iref_high pa_high pb_high pc_high pd_high outp_high outn_high
++ xdut.bias0 xdut.bias1 xdut.bias2 xdut.bias3 xdut.sense0 xdut.sense1 xdut.sense2 xdut.sense3
++ xdut.fb400_0 xdut.fb400_1 xdut.fb100_0 xdut.fb100_1 xdut.shorted xdut.chop hall_core
+xplate_high pa_high pb_high pc_high pd_high bfield hall_plate
+cloadp_high outp_high 0 10p
+cloadn_high outn_high 0 10p
+* A precharged ADC load holds both outputs at the supply through the ramp and
+* lets go when the ramp ends, the case of a stable state with both outputs high.
+vhold hold 0 pwl(0 1 10u 1 10.01u 0)
+sholdp vdd outp_high hold 0 switch_hold
+sholdn vdd outn_high hold 0 switch_hold
+.model switch_hold sw(vt=0.5 vh=0.1 ron=100 roff=1e12)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option numdgt=9
+save vdd outp outn outp_high outn_high xdut.chop
+tran 0.5n 35u uic
+
+let chop = v(xdut.chop)
+let vd = v(outp) - v(outn)
+wrdata startup_zero.txt vdd vd chop
+let vd = v(outp_high) - v(outn_high)
+wrdata startup_high.txt vdd vd chop
+.endc
+
+.end

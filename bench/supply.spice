@@ -1,0 +1,62 @@
+Hall front end supply current bench, gain 400, zero field
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
+.param vdd=1.8
+
+* no .temp here, because a deck's own .temp overrides the corner temperature
+.include ../spice/hall_fe.spice
+.include ../spice/sequencer_cosim.spice
+.include ../bench/hall_plate.spice
+.include ../build/xschem/bias.spice
+.include ../build/xschem/plate_drive.spice
+.include ../build/xschem/spin_matrix.spice
+.include ../build/xschem/gm_core.spice
+.include ../build/xschem/chop_fb.spice
+.include ../build/xschem/fold_cascode.spice
+.include ../build/xschem/out_stage.spice
+.include ../build/xschem/rstring.spice
+
+
+* supply and reference current
+* The reference current has its own rail, so vsupply carries the channel's
+* current alone, plate bias included.
+vsupply vdd 0 {vdd}
+vreference reference 0 {vdd}
+iref_source reference iref 10u
+riref reference iref 5meg
+
+* clock, enable and range
+vclock clock_source 0 pulse(0 {vdd} 5n 0.2n 0.2n 7.6125n 15.625n)
+rclock clock_source clk 50
+venable enable_source 0 pwl(0 0 0.2u 0 0.201u {vdd})
+renable enable_source en 1k
+vrange range_source 0 0
+rrange range_source range 1k
+
+* field in mT
+vfield bfield 0 pwl(0 0 8u 0)
+
+xdut vdd 0 clk en range iref pa pb pc pd outp outn hall_fe
+xplate pa pb pc pd bfield hall_plate
+cloadp outp 0 10p
+cloadn outn 0 10p
+
+.control
+set num_threads=1
+save vdd vsupply#branch xdut.chop
+tran 0.5n 8u
+
+* mean over 6 to 8 us, four whole spinning periods of 500 ns
+* A failed meas leaves its vector as it was, so the check starts from 0.
+let half = v(vdd)[0] / 2
+let chop_last = 0
+meas tran vsupply_mean avg i(vsupply) from=6u to=8u
+meas tran chop_last when v(xdut.chop)=$&half rise=4 from=6u to=8u
+if chop_last < 6u
+  echo "supply: chop does not toggle from 6 to 8 us, so the sequencer is not running"
+  quit 1
+end
+let idd_ma = -vsupply_mean * 1000
+echo "idd_ma = $&idd_ma"
+.endc
+
+.end
