@@ -9,7 +9,7 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$")
+FIGURE = re.compile(r"([A-Za-z_]\w*)=([-+0-9.eE]+)")
 
 
 def copy_project(folder):
@@ -37,12 +37,16 @@ def simulate(patch, bench, corner, samples, log):
         log.write(f"$ {' '.join(command)}{' (patched with ' + patch + ')' if patch else ''}\n{run.stdout}{run.stderr}\n")
         if run.returncode:
             raise SystemExit(f"{bench} at {corner} failed{' with ' + patch if patch else ''}; see the log")
-    figures = {}
-    for line in run.stdout.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            figures[match[1].split(".")[-1]] = float(match[2])
-    return figures
+    return figures(run.stdout, bench, corner)
+
+
+def figures(text, bench, corner):
+    """The figures of the summary line that signoff sim prints for the bench, as "BENCH CORNER: a=1, b=2"."""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith(f"{bench} {corner}:"):
+            found.update((name, float(value)) for name, value in FIGURE.findall(line.split(":", 1)[1]))
+    return found
 
 
 def main():

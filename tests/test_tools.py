@@ -1,0 +1,45 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
+
+import noise_table  # noqa: E402
+import variant  # noqa: E402
+
+
+def detail(path, order):
+    lines = {"gain_at_4mhz": "gain_at_4mhz = 2.000000e+01",
+             "total": "onoise_spectrum = 5.000000e-07",
+             "big": "onoise_m.x1.xm1a.msky130_fd_pr__pfet_01v8_lvt = 4.000000e-07",
+             "small": "onoise_r.x1.xrs.rbody = 1.000000e-07",
+             "part": "onoise_r.x1.xrs.rbody_thermal = 1.000000e-07"}
+    path.write_text("\n".join(lines[key] for key in order) + "\n")
+    return path
+
+
+@pytest.mark.parametrize("order", [("gain_at_4mhz", "total", "big", "small", "part"),
+                                   ("part", "small", "big", "total", "gain_at_4mhz")])
+def test_noise_table_refers_to_the_input_largest_first(tmp_path, order):
+    text = noise_table.table(detail(tmp_path / "detail.txt", order), 5)
+    lines = text.splitlines()
+    assert "total 25.00 nV/rtHz" in lines[0]
+    assert "xm1a" in lines[1] and lines[1].rstrip().endswith("20.00 nV/rtHz")
+    assert "xrs.rbody" in lines[2] and lines[2].rstrip().endswith("5.00 nV/rtHz")
+    assert len(lines) == 3
+
+
+def test_noise_table_refuses_a_file_without_the_gain(tmp_path):
+    path = detail(tmp_path / "detail.txt", ("total", "big"))
+    with pytest.raises(SystemExit, match="not a noise detail file"):
+        noise_table.table(path, 5)
+
+
+def test_variant_reads_only_its_bench_and_corner():
+    text = ("gain tt: g400=397.68, g100=100.55\n"
+            "offset tt: g400_uv=3.3287, g100_uv=-3.1939, ripple_mvpp=66.014\n"
+            "offset ss_hot: g400_uv=9.5\n"
+            "row offset_g400, met on the schematic\n")
+    assert variant.figures(text, "offset", "tt") == {"g400_uv": 3.3287, "g100_uv": -3.1939, "ripple_mvpp": 66.014}
+    assert variant.figures(text, "offset", "ff_cold") == {}
