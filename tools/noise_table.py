@@ -16,8 +16,12 @@ def table(path, count):
     if "gain_at_4mhz" not in values or "onoise_spectrum" not in values:
         raise SystemExit(f"{path}: no gain_at_4mhz or onoise_spectrum, so this is not a noise detail file")
     gain = values["gain_at_4mhz"]
-    devices = {name[len("onoise_"):]: value for name, value in values.items()
-               if name.startswith("onoise_") and name != "onoise_spectrum" and not name.endswith(("_thermal", "_flicker", "_shot", "_id", "_rd", "_rs", "_rg"))}
+    devices = {}
+    for name, value in values.items():
+        if name.startswith("onoise_") and name != "onoise_spectrum" and not name.endswith(("_thermal", "_1overf")):
+            devices[name[len("onoise_"):]] = value
+        elif name.startswith("onoise.") and name.rsplit(".", 1)[-1].startswith("msky130_"):
+            devices[name[len("onoise."):]] = value
     rows = sorted(devices.items(), key=lambda item: -item[1])[:count]
     lines = [f"{path}: total {values['onoise_spectrum'] / gain * 1e9:.2f} nV/rtHz at the input, gain {gain:.4g} at 4 MHz"]
     lines += [f"  {name:60s} {value / gain * 1e9:7.2f} nV/rtHz" for name, value in rows]

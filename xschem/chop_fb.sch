@@ -132,86 +132,86 @@ C {sky130_fd_pr/res_high_po.sym} 0 1120 0 0 {name=Rs400n W=2.85 L=5.6 model=res_
 C {devices/lab_pin.sym} 0 1090 0 1 {name=l84 sig_type=std_logic lab=t400n}
 C {devices/lab_pin.sym} 0 1150 0 1 {name=l85 sig_type=std_logic lab=s400n}
 C {devices/lab_pin.sym} -20 1120 0 0 {name=l86 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 1120 0 0 {name=Mna400p W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1120 0 0 {name=Mna400p W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 1090 0 1 {name=l87 sig_type=std_logic lab=s400p}
 C {devices/lab_pin.sym} 680 1120 0 0 {name=l88 sig_type=std_logic lab=fb400_0_t}
 C {devices/lab_pin.sym} 720 1150 0 1 {name=l89 sig_type=std_logic lab=in2p}
 C {devices/lab_pin.sym} 720 1120 0 1 {name=l90 sig_type=std_logic lab=vss}
-T {gain 400, straight; no divider current flows in it} 830 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1120 0 0 {name=Mpa400p W=2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {gain 400, straight; 6 um for low noise, and no divider current flows in it} 830 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1120 0 0 {name=Mpa400p W=6 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1150 0 1 {name=l91 sig_type=std_logic lab=s400p}
 C {devices/lab_pin.sym} 1380 1120 0 0 {name=l92 sig_type=std_logic lab=fb400_0_b}
 C {devices/lab_pin.sym} 1420 1090 0 1 {name=l93 sig_type=std_logic lab=in2p}
 C {devices/lab_pin.sym} 1420 1120 0 1 {name=l94 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=Mna400n W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=Mna400n W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1250 0 1 {name=l95 sig_type=std_logic lab=s400n}
 C {devices/lab_pin.sym} -20 1280 0 0 {name=l96 sig_type=std_logic lab=fb400_0_t}
 C {devices/lab_pin.sym} 20 1310 0 1 {name=l97 sig_type=std_logic lab=in2n}
 C {devices/lab_pin.sym} 20 1280 0 1 {name=l98 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1280 0 0 {name=Mpa400n W=2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1280 0 0 {name=Mpa400n W=6 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 1310 0 1 {name=l99 sig_type=std_logic lab=s400n}
 C {devices/lab_pin.sym} 680 1280 0 0 {name=l100 sig_type=std_logic lab=fb400_0_b}
 C {devices/lab_pin.sym} 720 1250 0 1 {name=l101 sig_type=std_logic lab=in2n}
 C {devices/lab_pin.sym} 720 1280 0 1 {name=l102 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1280 0 0 {name=Mnb400p W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1280 0 0 {name=Mnb400p W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1250 0 1 {name=l103 sig_type=std_logic lab=s400p}
 C {devices/lab_pin.sym} 1380 1280 0 0 {name=l104 sig_type=std_logic lab=fb400_1_t}
 C {devices/lab_pin.sym} 1420 1310 0 1 {name=l105 sig_type=std_logic lab=in2n}
 C {devices/lab_pin.sym} 1420 1280 0 1 {name=l106 sig_type=std_logic lab=vss}
 T {gain 400, crossed} 1530 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1440 0 0 {name=Mpb400p W=2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1440 0 0 {name=Mpb400p W=6 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l107 sig_type=std_logic lab=s400p}
 C {devices/lab_pin.sym} -20 1440 0 0 {name=l108 sig_type=std_logic lab=fb400_1_b}
 C {devices/lab_pin.sym} 20 1410 0 1 {name=l109 sig_type=std_logic lab=in2n}
 C {devices/lab_pin.sym} 20 1440 0 1 {name=l110 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 700 1440 0 0 {name=Mnb400n W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1440 0 0 {name=Mnb400n W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 1410 0 1 {name=l111 sig_type=std_logic lab=s400n}
 C {devices/lab_pin.sym} 680 1440 0 0 {name=l112 sig_type=std_logic lab=fb400_1_t}
 C {devices/lab_pin.sym} 720 1470 0 1 {name=l113 sig_type=std_logic lab=in2p}
 C {devices/lab_pin.sym} 720 1440 0 1 {name=l114 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1440 0 0 {name=Mpb400n W=2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1440 0 0 {name=Mpb400n W=6 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1470 0 1 {name=l115 sig_type=std_logic lab=s400n}
 C {devices/lab_pin.sym} 1380 1440 0 0 {name=l116 sig_type=std_logic lab=fb400_1_b}
 C {devices/lab_pin.sym} 1420 1410 0 1 {name=l117 sig_type=std_logic lab=in2p}
 C {devices/lab_pin.sym} 1420 1440 0 1 {name=l118 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=Mna100p W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=Mna100p W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1570 0 1 {name=l119 sig_type=std_logic lab=t100p}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l120 sig_type=std_logic lab=fb100_0_t}
 C {devices/lab_pin.sym} 20 1630 0 1 {name=l121 sig_type=std_logic lab=in2p}
 C {devices/lab_pin.sym} 20 1600 0 1 {name=l122 sig_type=std_logic lab=vss}
 T {gain 100, straight; no divider current flows in it} 130 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1600 0 0 {name=Mpa100p W=2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1600 0 0 {name=Mpa100p W=6 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 1630 0 1 {name=l123 sig_type=std_logic lab=t100p}
 C {devices/lab_pin.sym} 680 1600 0 0 {name=l124 sig_type=std_logic lab=fb100_0_b}
 C {devices/lab_pin.sym} 720 1570 0 1 {name=l125 sig_type=std_logic lab=in2p}
 C {devices/lab_pin.sym} 720 1600 0 1 {name=l126 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1600 0 0 {name=Mna100n W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1600 0 0 {name=Mna100n W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1570 0 1 {name=l127 sig_type=std_logic lab=t100n}
 C {devices/lab_pin.sym} 1380 1600 0 0 {name=l128 sig_type=std_logic lab=fb100_0_t}
 C {devices/lab_pin.sym} 1420 1630 0 1 {name=l129 sig_type=std_logic lab=in2n}
 C {devices/lab_pin.sym} 1420 1600 0 1 {name=l130 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1760 0 0 {name=Mpa100n W=2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1760 0 0 {name=Mpa100n W=6 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1790 0 1 {name=l131 sig_type=std_logic lab=t100n}
 C {devices/lab_pin.sym} -20 1760 0 0 {name=l132 sig_type=std_logic lab=fb100_0_b}
 C {devices/lab_pin.sym} 20 1730 0 1 {name=l133 sig_type=std_logic lab=in2n}
 C {devices/lab_pin.sym} 20 1760 0 1 {name=l134 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 700 1760 0 0 {name=Mnb100p W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1760 0 0 {name=Mnb100p W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 1730 0 1 {name=l135 sig_type=std_logic lab=t100p}
 C {devices/lab_pin.sym} 680 1760 0 0 {name=l136 sig_type=std_logic lab=fb100_1_t}
 C {devices/lab_pin.sym} 720 1790 0 1 {name=l137 sig_type=std_logic lab=in2n}
 C {devices/lab_pin.sym} 720 1760 0 1 {name=l138 sig_type=std_logic lab=vss}
 T {gain 100, crossed} 830 1740 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1760 0 0 {name=Mpb100p W=2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1760 0 0 {name=Mpb100p W=6 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1790 0 1 {name=l139 sig_type=std_logic lab=t100p}
 C {devices/lab_pin.sym} 1380 1760 0 0 {name=l140 sig_type=std_logic lab=fb100_1_b}
 C {devices/lab_pin.sym} 1420 1730 0 1 {name=l141 sig_type=std_logic lab=in2n}
 C {devices/lab_pin.sym} 1420 1760 0 1 {name=l142 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1920 0 0 {name=Mnb100n W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1920 0 0 {name=Mnb100n W=6 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1890 0 1 {name=l143 sig_type=std_logic lab=t100n}
 C {devices/lab_pin.sym} -20 1920 0 0 {name=l144 sig_type=std_logic lab=fb100_1_t}
 C {devices/lab_pin.sym} 20 1950 0 1 {name=l145 sig_type=std_logic lab=in2p}
 C {devices/lab_pin.sym} 20 1920 0 1 {name=l146 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1920 0 0 {name=Mpb100n W=2 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1920 0 0 {name=Mpb100n W=6 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 1950 0 1 {name=l147 sig_type=std_logic lab=t100n}
 C {devices/lab_pin.sym} 680 1920 0 0 {name=l148 sig_type=std_logic lab=fb100_1_b}
 C {devices/lab_pin.sym} 720 1890 0 1 {name=l149 sig_type=std_logic lab=in2p}
