@@ -62,7 +62,8 @@ def main():
 
     with open(args.log, "w") as log:
         base = simulate(None, args.bench, args.corner, args.samples, log)
-        lines = [f"bench {args.bench}, corner {args.corner}, samples {args.samples}, schematic view"]
+        commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+        lines = [f"bench {args.bench}, corner {args.corner}, samples {args.samples}, schematic view, at {commit or 'an unknown commit'}"]
         if not args.patch:
             lines += [f"{name} = {value:.6g}" for name, value in base.items()]
             verdict = 0
