@@ -44,7 +44,7 @@ cloadn outn 0 10p
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+option numdgt=15
 save vdd range bfield outp outn xdut.chop
 tran 0.5n 34u
 

@@ -58,7 +58,7 @@ sholdn vdd outn_high hold 0 switch_hold
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-option numdgt=9
+option numdgt=15
 save vdd outp outn outp_high outn_high xdut.chop
 tran 0.5n 35u uic
 
