@@ -53,7 +53,7 @@ dr2: all runs
 		--figure g100_uv --limit 1 --log runs/dr2.log > runs/dr2.txt; cat runs/dr2.txt
 
 dr3: all runs
-	rm -f runs/dr3.txt
+	git describe --always --dirty > runs/dr3.txt
 	-for corner in ff_cold ss_cold; do for part in bias sense; do \
 		$(VARIANT) --bench offset --corner $$corner --samples 0 --patch tests/cases/dr3_$${part}_late.patch \
 			--figure g400_uv --figure g100_uv --limit 2 --log runs/dr3_$${corner}_$$part.log >> runs/dr3.txt; \
@@ -62,16 +62,16 @@ dr3: all runs
 NOISE_RUN := build/signoff/hall_fe.sim.noise/spec/noise/ss_hot
 
 dr4: all runs
-	-$(SIM) noise --corner ss_hot > runs/dr4.txt 2>&1; \
+	-git describe --always --dirty > runs/dr4.txt; $(SIM) noise --corner ss_hot >> runs/dr4.txt 2>&1; \
 	$(PYTHON) tools/noise_table.py $(NOISE_RUN)/noise_g400_detail.txt $(NOISE_RUN)/noise_g100_detail.txt >> runs/dr4.txt 2>&1; \
 	cat runs/dr4.txt
 
 dr5: all runs
-	rm -f runs/dr5.txt
+	git describe --always --dirty > runs/dr5.txt
 	-for corner in ss_cold ff_cold; do $(SIM) startup --corner $$corner >> runs/dr5.txt 2>&1; done; cat runs/dr5.txt
 
 dr6: all runs
-	-$(SIM) bandwidth --corner ss_hot > runs/dr6.txt 2>&1; cat runs/dr6.txt
+	-git describe --always --dirty > runs/dr6.txt; $(SIM) bandwidth --corner ss_hot >> runs/dr6.txt 2>&1; cat runs/dr6.txt
 
 # simulator speed of the function bench, a record and not a timed test
 speed: all runs
