@@ -24,8 +24,11 @@ Findings of the first review
        gives 0.4 to 0.5 mV of input offset at gain 400.
      - serious
      - A second current chopper (B) at the PMOS cascode sources, so the load
-       mismatch is chopped. Cascodes of L = 1 to 2 um keep the folding nodes
-       at high impedance.
+       mismatch is chopped. The cascodes themselves are not chopped. The plan
+       asks for at least 1 Mohm at the folding nodes, which the first cut does
+       not reach (an estimate from the output conductances of the GM drains and
+       sinks gives about 0.1 Mohm), so their mismatch is
+       a suspect for the open offset rows.
      - ``make dr1``: offset at tt with mismatch off, one load 1 % wider; the
        residual must move by less than 1 uV.
    * - DR2
@@ -145,4 +148,50 @@ Cases of the second review
 Recorded runs
 -------------
 
-Not yet recorded.
+Each record is in ``runs/`` under the target's name and names the commit that it
+ran. All are schematic simulations.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 52 40
+
+   * - Run
+     - What it ran
+     - Result
+   * - ``make dr1``
+     - offset at tt, mismatch off, base and with one first-stage load 1 % wider
+     - residual moved by -0.29 uV at gain 400 and -0.35 uV at gain 100, within
+       1 uV (commit 781c5f7)
+   * - ``make dr2``
+     - offset at tt, mismatch off, base and with the t100p-to-centre section
+       1 % longer
+     - residual moved by -0.27 uV at gain 100, within 1 uV (commit 781c5f7)
+   * - ``make dr3``
+     - offset at ff_cold and ss_cold, mismatch off, base and with 50 to 70 ps
+       more on the bias drivers, then on the sense drivers
+     - the largest move was -0.27 uV (ss_cold, bias drivers, gain 100), within
+       2 uV (commit dbc3acd)
+   * - ``make dr4``
+     - noise at ss_hot, with the noise of each device at the input
+     - 28.5 nV/rtHz in both ranges, under 30. The largest parts are GM1 and
+       GM2 (7.9 nV/rtHz a device), the common-mode sinks' resistors
+       (7.2 nV/rtHz each) and the first-stage loads (7.1 nV/rtHz each)
+       (commit 781c5f7)
+   * - ``make dr5``
+     - start-up from 0 V and from both outputs held at the supply, at ss_cold
+       and ff_cold
+     - see ``runs/dr5.txt``; the full sign-off run at commit dbc3acd gave
+       4.5 us at ss_cold and 3.3 us at ff_cold, under 25 us
+   * - ``make dr6``
+     - bandwidth at ss_hot
+     - 111 kHz at gain 400 and 470 kHz at gain 100, both met (commit 781c5f7)
+   * - ``signoff run``
+     - every row at the four corners, offset over 10 mismatch samples
+     - met at tt but for offset; open at ss_hot: function (8.94 mT), gain 400
+       (368), output common mode (0.729 V); offset open at every corner
+       (3 sigma about +/-150 to +/-300 uV), all listed in ``signoff/pending``
+       (commit dbc3acd)
+
+The residual offset with mismatch is far over the budget of the plan (about
+18 uV as a root sum). Its causes are not yet found; the mismatch work that follows
+this first cut starts there.
