@@ -60,13 +60,17 @@ A loop gain measured by breaking the loop at the feedback amplifier's input
 includes the positive loop of the first cause, so its sign was misleading. The
 common-mode loop is now broken between the outputs and the string.
 
-The fast common-mode feedback then needed a low gain to stay inside the output
-pole. Its DC accuracy comes from a slow integrating trim, which holds the centre
-within a few millivolts of vpcm. The trim amplifier is degenerated (250 kohm
-between split tails) so that its gain stays low while its 10 uA slews the 10 pF
-integrator in about 1 us at power-up; a first version with 0.3 uA of tail left
-the centre 0.3 V off for 25 us after start-up. The common-mode loop now
-crosses near 3 MHz with about 78 degrees of margin at tt.
+With the sinks split, a low fast gain kept the loop inside the output pole, and a
+slow integrating trim was added for the DC accuracy. At ss, 1.62 V and -40 C
+that pair formed a relaxation oscillation: the trim wound up while the outputs
+sat at a rail, and the weak fast path could not absorb its range, so the outputs
+swung between the rails every few microseconds (transient of the function
+bench). The fast path is now strong again (83 kohm of degeneration), its
+crossover is held down by 3 pF Miller capacitors from the string centre to each
+first-stage output, which act on the common mode alone, and the trim spans only
+about 5 uA at the sinks, which the fast path absorbs within tens of
+millivolts. The sign-off run gives 83 to 104 degrees of common-mode margin over
+the four corners.
 
 Clamp leakage
 -------------
@@ -74,9 +78,9 @@ Clamp leakage
 The clamp pairs of the common-mode feedback were not fully steered in normal
 operation: the low clamp's off side carried 4 uA and added about 80 uS to the
 common-mode gain, which cut the margin to 15 degrees. The clamp devices are now
-wider, the low clamp's threshold sits 2/22 of the plate voltage above the low
-bias terminal, and the high clamp compares the centre with the plate drive node,
-0.43 V away.
+wider and the low clamp's threshold sits 2/22 of the plate voltage above the low
+bias terminal, about 0.32 V under the centre. The high clamp's reference is
+described under the next note.
 
 Outputs stuck at the supply
 ---------------------------
@@ -84,8 +88,15 @@ Outputs stuck at the supply
 After the fast common-mode gain was halved, a start-up from both outputs at the
 supply stayed there: with GM2 off, the sinks still exceeded GM1's current plus
 the loads by about 1 uA. The high clamp now carries 40 uA, which takes about
-70 uA a side off the sinks once the centre passes the plate drive node. The same
+70 uA a side off the sinks once the centre passes its reference. The same
 start-up then leaves the supply within 1 us at tt.
+
+At 1.62 V the clamp was still too weak: it compared the centre with the plate
+drive node (0.9 V), which left its devices 0.7 V of gate drive, and at ss and
+-40 C they passed 5 uA instead of 40 uA, so the outputs stayed at the supply.
+The clamp's reference (vclamp) is now a tap of the bias divider, 8/11 of the way
+from vpcm to the high bias terminal (about 0.69 V). The sign-off run gives
+start-up times of 3.3 to 5.9 us over the four corners.
 
 Output common mode followed the bias switches
 ---------------------------------------------
@@ -106,3 +117,7 @@ sinks) and the GM source resistors next. The sink degeneration now drops 0.3 V
 instead of 0.2 V, and the GM source resistors are 0.8 kohm instead of 1.6 kohm,
 with the Miller capacitors raised to 0.58 pF to keep the GBW near 70 MHz. The
 estimate at tt is now 24.1 nV/rtHz at gain 400.
+
+At ss_hot the estimate was 29.5 nV/rtHz, with the sense and feedback switches
+(2 um, about 4.5 nV/rtHz each) among the larger parts. They are now 6 um wide,
+and the sign-off run gives 28.5 nV/rtHz at ss_hot.
