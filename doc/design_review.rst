@@ -180,8 +180,9 @@ ran. All are schematic simulations.
    * - ``make dr5``
      - start-up from 0 V and from both outputs held at the supply, at ss_cold
        and ff_cold
-     - see ``runs/dr5.txt``; the full sign-off run at commit dbc3acd gave
-       4.5 us at ss_cold and 3.3 us at ff_cold, under 25 us
+     - 4.5 us at ss_cold and 3.3 us at ff_cold, the later of the two starts,
+       under 25 us (commit 781c5f7, with uncommitted changes to documents
+       only)
    * - ``make dr6``
      - bandwidth at ss_hot
      - 111 kHz at gain 400 and 470 kHz at gain 100, both met (commit 781c5f7)
