@@ -103,7 +103,9 @@ Findings of the first review
      - 4.4 us a point is 3 loop time constants at gain 400 at ss_hot, which
        leaves about 2 % of full scale on the first point.
      - minor
-     - At least 7 loop time constants a point.
+     - At least 7 loop time constants a point. The bench now gives 8 us a
+       point at gain 400, which is 8 time constants at tt but 5.6 at ss_hot,
+       so the rule is not yet met and is listed as open.
      - Linearity at ss_hot at two run lengths. Not yet run.
 
 Cases of the second review
