@@ -24,7 +24,7 @@ C {sky130_fd_pr/res_high_po.sym} 700 0 0 0 {name=Rsa1 W=2.85 L=5.76 model=res_hi
 C {devices/lab_pin.sym} 700 -30 0 1 {name=l5 sig_type=std_logic lab=tail1}
 C {devices/lab_pin.sym} 700 30 0 1 {name=l6 sig_type=std_logic lab=sa1}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l7 sig_type=std_logic lab=vss}
-T {0.8 kohm source resistor: Gm about 0.5 mS from gm 1 mS, with less noise than 1.6 kohm} 830 -20 0 0 0.2 0.2 {}
+T {0.8 kohm source resistor, 40 mV at 50 uA: half of the planned 1.6 kohm, for noise} 830 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 0 0 0 {name=Rsb1 W=2.85 L=5.76 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 -30 0 1 {name=l8 sig_type=std_logic lab=tail1}
 C {devices/lab_pin.sym} 1400 30 0 1 {name=l9 sig_type=std_logic lab=sb1}
@@ -39,7 +39,7 @@ C {sky130_fd_pr/res_high_po.sym} 700 160 0 0 {name=Rsa2 W=2.85 L=5.76 model=res_
 C {devices/lab_pin.sym} 700 130 0 1 {name=l15 sig_type=std_logic lab=tail2}
 C {devices/lab_pin.sym} 700 190 0 1 {name=l16 sig_type=std_logic lab=sa2}
 C {devices/lab_pin.sym} 680 160 0 0 {name=l17 sig_type=std_logic lab=vss}
-T {0.8 kohm source resistor: Gm about 0.5 mS from gm 1 mS, with less noise than 1.6 kohm} 830 140 0 0 0.2 0.2 {}
+T {0.8 kohm source resistor, 40 mV at 50 uA: half of the planned 1.6 kohm, for noise} 830 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 160 0 0 {name=Rsb2 W=2.85 L=5.76 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 130 0 1 {name=l18 sig_type=std_logic lab=tail2}
 C {devices/lab_pin.sym} 1400 190 0 1 {name=l19 sig_type=std_logic lab=sb2}

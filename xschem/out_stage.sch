@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=o1a}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {class-A output, 150 uA: gm 1.6 mS puts the output pole near 25 MHz with 10 pF} 130 -20 0 0 0.2 0.2 {}
+T {class-A output, 150 uA: about 1.6 mS, for an output pole near 25 MHz with 10 pF} 130 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=Mob W=40 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l5 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l6 sig_type=std_logic lab=o1b}
@@ -43,7 +43,7 @@ C {sky130_fd_pr/res_high_po.sym} 700 160 0 0 {name=Rza W=2.85 L=213 model=res_hi
 C {devices/lab_pin.sym} 700 130 0 1 {name=l17 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 700 190 0 1 {name=l18 sig_type=std_logic lab=za}
 C {devices/lab_pin.sym} 680 160 0 0 {name=l19 sig_type=std_logic lab=vss}
-T {24 kohm nulling resistor: its zero near 17 MHz props up the common-mode loop} 830 140 0 0 0.2 0.2 {}
+T {24 kohm nulling resistor: its zero near 12 MHz props up the common-mode loop} 830 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 160 0 0 {name=Rzb W=2.85 L=213 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 130 0 1 {name=l20 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1400 190 0 1 {name=l21 sig_type=std_logic lab=zb}
@@ -51,7 +51,7 @@ C {devices/lab_pin.sym} 1380 160 0 0 {name=l22 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 320 0 0 {name=Cca model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 290 0 1 {name=l23 sig_type=std_logic lab=za}
 C {devices/lab_pin.sym} 0 350 0 1 {name=l24 sig_type=std_logic lab=o1a}
-T {0.58 pF Miller: GBW near 80 MHz with Gm 0.5 mS} 130 300 0 0 0.2 0.2 {}
+T {0.58 pF Miller: GBW near 65 MHz at tt in one static phase} 130 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 320 0 0 {name=Ccb model=cap_mim_m3_1 W=17 L=17 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 290 0 1 {name=l25 sig_type=std_logic lab=zb}
 C {devices/lab_pin.sym} 700 350 0 1 {name=l26 sig_type=std_logic lab=o1b}
@@ -132,7 +132,7 @@ C {devices/lab_pin.sym} 1420 1150 0 1 {name=l82 sig_type=std_logic lab=nsink}
 C {devices/lab_pin.sym} 1380 1120 0 0 {name=l83 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1420 1090 0 1 {name=l84 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 1120 0 1 {name=l85 sig_type=std_logic lab=vdd}
-T {56 uA fixed current into the sink replica; the trim takes about 0.7 uA of it} 1530 1100 0 0 0.2 0.2 {}
+T {56 uA fixed current into the sink replica; the trim takes a small part of it} 1530 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=Mnd W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1250 0 1 {name=l86 sig_type=std_logic lab=nsink}
 C {devices/lab_pin.sym} -20 1280 0 0 {name=l87 sig_type=std_logic lab=nsink}
