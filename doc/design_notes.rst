@@ -87,8 +87,9 @@ Outputs stuck at the supply
 
 After the fast common-mode gain was halved, a start-up from both outputs at the
 supply stayed there: with GM2 off, the sinks still exceeded GM1's current plus
-the loads by about 1 uA. The high clamp now carries 40 uA, which takes about
-70 uA a side off the sinks once the centre passes its reference. The same
+the loads by about 1 uA. The high clamp now carries 40 uA, which switches off
+the common-mode share of the sinks (about 85 uA a side at tt) once the centre
+passes its reference. The same
 start-up then leaves the supply within 1 us at tt.
 
 At 1.62 V the clamp was still too weak: it compared the centre with the plate

@@ -63,8 +63,9 @@ Findings of the first review
        channel holds a stable wrong state.
      - serious
      - The common-mode feedback acts on the first-stage sinks. A high clamp
-       takes about 70 uA a side off the sinks once the centre passes the plate
-       drive node, which frees the outputs.
+       switches off its share of them, about 85 uA of the 120 uA a side at tt,
+       once the centre passes vclamp (about 0.29 V above its normal level),
+       which frees the outputs.
      - ``make dr5``: start-up with both outputs at the supply at ss_cold and
        ff_cold.
    * - DR6
@@ -133,11 +134,12 @@ Cases of the second review
        outputs at the supply, so a few percent of sink mismatch keeps the
        channel latched.
      - serious
-     - The high clamp takes about 70 uA a side off the first-stage sinks, and
-       the slow centre trim adds up to 10 uA more. Both act ahead of chopper
-       A, so their mismatch is chopped.
-     - The startup bench from both outputs at the supply; with mismatch, the
-       project row ``startup_mismatch``.
+     - The high clamp switches off the common-mode share of the first-stage
+       sinks, about 85 uA a side at tt, and the slow centre trim adds about
+       5 uA. Both act ahead of chopper A, so their mismatch is chopped.
+     - The startup bench from both outputs at the supply, at every corner. The
+       same start with mismatch is not built yet and is listed as
+       ``startup_mismatch``.
    * - 3
      - The gain-100 noise and stability benches could analyse the gain-400
        circuit, because range_s needs clock edges.
