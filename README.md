@@ -83,9 +83,9 @@ loads), at the four sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C,
 high resistors and capacitors), ss_cold (1.62 V, -40 C, high) and ff_cold
 (1.98 V, -40 C, low). The model, logic-bench and flow rows have no bench yet.
 The planted fault (GM2's chopper phases swapped) fails the typical function row,
-as it must. In CI, on a clean clone with 8 cores, the whole of `.ci/run` took
-37 minutes of wall time and 228 CPU minutes, over the 30 minutes aimed at. The
-four linearity runs (140 us each) end last.
+as it must. On a clean clone with 8 cores and nothing else running, the whole
+of `.ci/run` took 31 minutes of wall time and 199 CPU minutes, just over the
+30 minutes aimed at. The four linearity runs (140 us each) end last.
 
 The transient benches simulate about 6.1 CPU seconds for each simulated
 microsecond (`make speed`, function bench at tt, runs/speed.txt), three times
