@@ -4,7 +4,8 @@ Design notes
 Each note records a failure met while the first cut was designed at the
 typical corner, with its cause and the fix that the schematics now carry. The
 figures come from ngspice runs of the schematics (operating point, .ac loop
-gain or transient, as named).
+gain or transient, as named). "The sign-off run" is ``signoff run
+signoff/hall_fe.toml`` at commit dbc3acd, also on the schematics.
 
 First-stage loads in triode
 ---------------------------
@@ -40,7 +41,9 @@ The static gain at gain 400 was 3.5 % low. The loop gain, measured with the loop
 broken at GM2's inputs, was 31 dB at gain 400. The loads were near triode and
 the cascodes were short. Every PMOS mirror now has L = 2 um, the NMOS cascodes
 L = 2 um, and the output stage runs 150 uA a side with wider devices. The
-open-loop gain is now about 94 dB in one static phase.
+open-loop gain is now about 94 dB at tt in one static phase (.ac with the loop
+broken at GM2's inputs). At ss_hot it falls to 82 dB, which leaves the gain-400
+rows open there.
 
 Common-mode oscillation
 -----------------------
@@ -90,7 +93,8 @@ supply stayed there: with GM2 off, the sinks still exceeded GM1's current plus
 the loads by about 1 uA. The high clamp now carries 40 uA, which switches off
 the common-mode share of the sinks (about 85 uA a side at tt) once the centre
 passes its reference. The same
-start-up then leaves the supply within 1 us at tt.
+start-up then leaves the supply within 1 us at tt (a transient with the supply
+already up and both outputs starting at it).
 
 At 1.62 V the clamp was still too weak: it compared the centre with the plate
 drive node (0.9 V), which left its devices 0.7 V of gate drive, and at ss and
@@ -106,8 +110,8 @@ vpcm and the output common mode were first taken from the plate drive node,
 which includes the bias switches' resistance. At ss, 1.62 V and -40 C the
 switches added about 500 ohm and moved the output common mode to 0.92 V. vpcm
 is now the average of the plate's two bias terminals, sensed through their own
-switches, and the bias-in switches are larger. The output common mode is now
-0.74 to 0.82 V over the four sign-off corners (operating point, static phase 0).
+switches, and the bias-in switches are larger. The sign-off run gives 0.729 to
+0.831 V over the four corners, so the row is still open at ss_hot.
 
 Noise of 30.2 nV/rtHz
 ---------------------
@@ -116,9 +120,19 @@ The first noise estimate at tt was 30.2 nV/rtHz. The .noise contributions showed
 the sinks' degeneration resistors first (8.6 nV/rtHz each for the common-mode
 sinks) and the GM source resistors next. The sink degeneration now drops 0.3 V
 instead of 0.2 V, and the GM source resistors are 0.8 kohm instead of 1.6 kohm,
-with the Miller capacitors raised to 0.58 pF to keep the GBW near 70 MHz. The
-estimate at tt is now 24.1 nV/rtHz at gain 400.
+with the Miller capacitors raised to 0.58 pF to keep the GBW near 65 MHz. A
+.noise run at tt then gave 24.1 nV/rtHz at gain 400, and the sign-off run, after
+the switch change below, gives 23.7.
 
 At ss_hot the estimate was 29.5 nV/rtHz, with the sense and feedback switches
 (2 um, about 4.5 nV/rtHz each) among the larger parts. They are now 6 um wide,
 and the sign-off run gives 28.5 nV/rtHz at ss_hot.
+
+Time column of the waveform files
+---------------------------------
+
+The bandwidth bench at ss_hot failed in the measurement with "time does not
+increase": with 10 significant digits, two time points 0.1 fs apart near 30 us
+printed as the same time. The decks now write their tables with 15 digits
+(``option numdgt=15``), and the measurement still refuses a time column that does
+not increase.

@@ -82,7 +82,9 @@ Findings of the first review
      - Ripple and swing are budgeted from the kit's mismatch constants. The
        150 mV stretch row is expected to stay unmet without a ripple
        reduction loop, which the specification does not ask for.
-     - The ripple figure of the offset bench over its mismatch samples.
+     - The ripple figure of the offset bench over its mismatch samples: 9 to
+       250 mV in the sign-off run (commit dbc3acd), over the 150 mV stretch
+       row in 7 of 40 samples.
    * - DR8
      - A fixed level shift puts GM2's input 70 to 120 mV away from GM1's, a
        Gm1/Gm2 error of 0.1 to 0.3 %.
@@ -91,8 +93,9 @@ Findings of the first review
        of the plate's two bias terminals, which is GM1's input common mode.
        The half sinks carry vpcm over a replica of RF, so the outputs land
        near the plate's high terminal.
-     - The noise and stability benches print the operating point. Not yet
-       run at every corner and supply.
+     - The noise and stability benches check the closed-loop gain of each
+       range at every corner. The planned operating-point print of GM1's and
+       GM2's input common modes at 1.62, 1.8 and 1.98 V is not built yet.
    * - DR9
      - In a static phase nothing cancels the plate's 2 mV, so the noise and
        stability benches sit at twice full scale.
