@@ -55,36 +55,36 @@ C {devices/lab_pin.sym} 1380 160 0 0 {name=l22 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1420 190 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 160 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {copy of iref for the cascode gate} 1530 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 320 0 0 {name=Mpcas W=1 L=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 320 0 0 {name=Mpcas W=1.5 L=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l25 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l26 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {long narrow diode: pcas about 0.45 V keeps the loads 0.45 V from vdd} 130 300 0 0 0.2 0.2 {}
+T {long narrow diode: pcas sets the loads about 0.5 V from vdd} 130 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 320 0 0 {name=Mnc W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 350 0 1 {name=l29 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 680 320 0 0 {name=l30 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 720 290 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 720 320 0 1 {name=l32 sig_type=std_logic lab=vdd}
 T {10 uA into the ncas stack} 830 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 320 0 0 {name=Mncas W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 320 0 0 {name=Mncas W=16 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 290 0 1 {name=l33 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 1380 320 0 0 {name=l34 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 1420 350 0 1 {name=l35 sig_type=std_logic lab=ncs[0]}
 C {devices/lab_pin.sym} 1420 320 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {cascode replica on 0.55 V of res_high_po: folding nodes near 0.55 V} 1530 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 480 0 0 {name=Rncas[54:0] W=2.85 L=7.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 450 0 1 {name=l37 sig_type=std_logic lab=ncs[0:54]}
-C {devices/lab_pin.sym} 0 510 0 1 {name=l38 sig_type=std_logic lab=ncs[1:54],vss}
+T {cascode replica at the cascodes' current density: folding nodes near 0.48 V} 1530 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 480 0 0 {name=Rncas[47:0] W=2.85 L=7.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 450 0 1 {name=l37 sig_type=std_logic lab=ncs[0:47]}
+C {devices/lab_pin.sym} 0 510 0 1 {name=l38 sig_type=std_logic lab=ncs[1:47],vss}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l39 sig_type=std_logic lab=vss}
-T {55 string units, tracks the sink degeneration} 130 460 0 0 0.2 0.2 {}
+T {48 string units, tracks the sink degeneration} 130 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 480 0 0 {name=Msb W=7 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 510 0 1 {name=l40 sig_type=std_logic lab=nsinkb}
 C {devices/lab_pin.sym} 680 480 0 0 {name=l41 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 720 450 0 1 {name=l42 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 720 480 0 1 {name=l43 sig_type=std_logic lab=vdd}
 T {8.75 uA for the fixed sink replica} 830 460 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 480 0 0 {name=Mnsinkb W=14 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 480 0 0 {name=Mnsinkb W=28 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 450 0 1 {name=l44 sig_type=std_logic lab=nsinkb}
 C {devices/lab_pin.sym} 1380 480 0 0 {name=l45 sig_type=std_logic lab=nsinkb}
 C {devices/lab_pin.sym} 1420 510 0 1 {name=l46 sig_type=std_logic lab=nsbs}

@@ -22,7 +22,7 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=chop_b}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=chop}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {driver of both current choppers} 130 -20 0 0 0.2 0.2 {}
+T {driver of the output chopper} 130 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=Mpchop_b W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l5 sig_type=std_logic lab=chop_b}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l6 sig_type=std_logic lab=chop}
@@ -38,29 +38,29 @@ C {devices/lab_pin.sym} 20 190 0 1 {name=l13 sig_type=std_logic lab=chop_t}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l14 sig_type=std_logic lab=chop_b}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l15 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 160 0 1 {name=l16 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 700 160 0 0 {name=Msa W=56 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 160 0 0 {name=Msa W=112 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 130 0 1 {name=l17 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 680 160 0 0 {name=l18 sig_type=std_logic lab=nsinkb}
 C {devices/lab_pin.sym} 720 190 0 1 {name=l19 sig_type=std_logic lab=nsa}
 C {devices/lab_pin.sym} 720 160 0 1 {name=l20 sig_type=std_logic lab=vss}
-T {fixed sink, 35 uA: 168 um2 for matching} 830 140 0 0 0.2 0.2 {}
+T {fixed sink, 35 uA: wide for 0.1 V of vdsat; its mismatch is chopped} 830 140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1400 160 0 0 {name=Rsa W=2.85 L=75 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 130 0 1 {name=l21 sig_type=std_logic lab=nsa}
 C {devices/lab_pin.sym} 1400 190 0 1 {name=l22 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 160 0 0 {name=l23 sig_type=std_logic lab=vss}
 T {8.6 kohm: 0.3 V of degeneration cuts the sink noise} 1530 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=Mka W=28 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 320 0 0 {name=Mka W=56 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l24 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l25 sig_type=std_logic lab=nsink}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l26 sig_type=std_logic lab=nka}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l27 sig_type=std_logic lab=vss}
-T {cmfb sink, 90 uA: falls to zero when both outputs stick high} 130 300 0 0 0.2 0.2 {}
+T {cmfb sink, 85 uA: falls to zero when both outputs stick high; L = 1 keeps the common-mode pole high} 130 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 700 320 0 0 {name=Rka W=2.85 L=28.3 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 290 0 1 {name=l28 sig_type=std_logic lab=nka}
 C {devices/lab_pin.sym} 700 350 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 680 320 0 0 {name=l30 sig_type=std_logic lab=vss}
 T {3.3 kohm degeneration, 0.3 V} 830 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 320 0 0 {name=Msb W=56 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 320 0 0 {name=Msb W=112 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 290 0 1 {name=l31 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 1380 320 0 0 {name=l32 sig_type=std_logic lab=nsinkb}
 C {devices/lab_pin.sym} 1420 350 0 1 {name=l33 sig_type=std_logic lab=nsb}
@@ -69,7 +69,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 480 0 0 {name=Rsb W=2.85 L=75 model=res_high_
 C {devices/lab_pin.sym} 0 450 0 1 {name=l35 sig_type=std_logic lab=nsb}
 C {devices/lab_pin.sym} 0 510 0 1 {name=l36 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l37 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 480 0 0 {name=Mkb W=28 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 700 480 0 0 {name=Mkb W=56 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 450 0 1 {name=l38 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 680 480 0 0 {name=l39 sig_type=std_logic lab=nsink}
 C {devices/lab_pin.sym} 720 510 0 1 {name=l40 sig_type=std_logic lab=nkb}
@@ -78,79 +78,79 @@ C {sky130_fd_pr/res_high_po.sym} 1400 480 0 0 {name=Rkb W=2.85 L=28.3 model=res_
 C {devices/lab_pin.sym} 1400 450 0 1 {name=l42 sig_type=std_logic lab=nkb}
 C {devices/lab_pin.sym} 1400 510 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 480 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=Mas W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 610 0 1 {name=l45 sig_type=std_logic lab=fa}
+C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=Mnsa W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 610 0 1 {name=l45 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l46 sig_type=std_logic lab=chop_b}
-C {devices/lab_pin.sym} 20 670 0 1 {name=l47 sig_type=std_logic lab=ca}
+C {devices/lab_pin.sym} 20 670 0 1 {name=l47 sig_type=std_logic lab=o1a}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {chopper A, straight: ahead of the cascodes, so sink and gm offsets are chopped} 130 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 640 0 0 {name=Mbs W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 610 0 1 {name=l49 sig_type=std_logic lab=fb}
+T {output chopper, straight: every first-stage device sits behind it, cascodes included} 130 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 640 0 0 {name=Mnsb W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 610 0 1 {name=l49 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 680 640 0 0 {name=l50 sig_type=std_logic lab=chop_b}
-C {devices/lab_pin.sym} 720 670 0 1 {name=l51 sig_type=std_logic lab=cb}
+C {devices/lab_pin.sym} 720 670 0 1 {name=l51 sig_type=std_logic lab=o1b}
 C {devices/lab_pin.sym} 720 640 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 640 0 0 {name=Max W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 610 0 1 {name=l53 sig_type=std_logic lab=fa}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 640 0 0 {name=Mnxa W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 610 0 1 {name=l53 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 1380 640 0 0 {name=l54 sig_type=std_logic lab=chop_t}
-C {devices/lab_pin.sym} 1420 670 0 1 {name=l55 sig_type=std_logic lab=cb}
+C {devices/lab_pin.sym} 1420 670 0 1 {name=l55 sig_type=std_logic lab=o1b}
 C {devices/lab_pin.sym} 1420 640 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {chopper A, crossed} 1530 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=Mbx W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 770 0 1 {name=l57 sig_type=std_logic lab=fb}
+T {output chopper, crossed} 1530 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=Mnxb W=2 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 770 0 1 {name=l57 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l58 sig_type=std_logic lab=chop_t}
-C {devices/lab_pin.sym} 20 830 0 1 {name=l59 sig_type=std_logic lab=ca}
+C {devices/lab_pin.sym} 20 830 0 1 {name=l59 sig_type=std_logic lab=o1a}
 C {devices/lab_pin.sym} 20 800 0 1 {name=l60 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 700 800 0 0 {name=Mnca W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 720 770 0 1 {name=l61 sig_type=std_logic lab=o1a}
+C {sky130_fd_pr/nfet_01v8.sym} 700 800 0 0 {name=Mnca W=40 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 770 0 1 {name=l61 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 680 800 0 0 {name=l62 sig_type=std_logic lab=ncas}
-C {devices/lab_pin.sym} 720 830 0 1 {name=l63 sig_type=std_logic lab=ca}
+C {devices/lab_pin.sym} 720 830 0 1 {name=l63 sig_type=std_logic lab=fa}
 C {devices/lab_pin.sym} 720 800 0 1 {name=l64 sig_type=std_logic lab=vss}
-T {nmos cascode: L = 2 for output impedance} 830 780 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 800 0 0 {name=Mncb W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 1420 770 0 1 {name=l65 sig_type=std_logic lab=o1b}
+T {nmos cascode: 0.6 uA/um for 0.1 V of vdsat, L = 2 for gm ro near 50} 830 780 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 800 0 0 {name=Mncb W=40 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 770 0 1 {name=l65 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 1380 800 0 0 {name=l66 sig_type=std_logic lab=ncas}
-C {devices/lab_pin.sym} 1420 830 0 1 {name=l67 sig_type=std_logic lab=cb}
+C {devices/lab_pin.sym} 1420 830 0 1 {name=l67 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 1420 800 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 960 0 0 {name=Mpca W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 990 0 1 {name=l69 sig_type=std_logic lab=o1a}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 960 0 0 {name=Mpca W=60 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 990 0 1 {name=l69 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l70 sig_type=std_logic lab=pcas}
-C {devices/lab_pin.sym} 20 930 0 1 {name=l71 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 20 930 0 1 {name=l71 sig_type=std_logic lab=la}
 C {devices/lab_pin.sym} 20 960 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {pmos cascode} 130 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 960 0 0 {name=Mpcb W=10 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 990 0 1 {name=l73 sig_type=std_logic lab=o1b}
+T {pmos cascode: L = 2 for gm ro, wide for headroom at 1.62 V} 130 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 960 0 0 {name=Mpcb W=60 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 990 0 1 {name=l73 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 680 960 0 0 {name=l74 sig_type=std_logic lab=pcas}
-C {devices/lab_pin.sym} 720 930 0 1 {name=l75 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 720 930 0 1 {name=l75 sig_type=std_logic lab=lb}
 C {devices/lab_pin.sym} 720 960 0 1 {name=l76 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 960 0 0 {name=Mbs1 W=4 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1420 990 0 1 {name=l77 sig_type=std_logic lab=la}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 960 0 0 {name=Mpsa W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8  spiceprefix=X}
+C {devices/lab_pin.sym} 1420 990 0 1 {name=l77 sig_type=std_logic lab=o1a}
 C {devices/lab_pin.sym} 1380 960 0 0 {name=l78 sig_type=std_logic lab=chop_t}
-C {devices/lab_pin.sym} 1420 930 0 1 {name=l79 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 1420 930 0 1 {name=l79 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 1420 960 0 1 {name=l80 sig_type=std_logic lab=vdd}
-T {chopper B, straight: the load mismatch is chopped too} 1530 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1120 0 0 {name=Mbs2 W=4 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 20 1150 0 1 {name=l81 sig_type=std_logic lab=lb}
+T {pmos halves: the chopper carries only the difference current at about 0.75 V} 1530 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 0 1120 0 0 {name=Mpsb W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8  spiceprefix=X}
+C {devices/lab_pin.sym} 20 1150 0 1 {name=l81 sig_type=std_logic lab=o1b}
 C {devices/lab_pin.sym} -20 1120 0 0 {name=l82 sig_type=std_logic lab=chop_t}
-C {devices/lab_pin.sym} 20 1090 0 1 {name=l83 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 20 1090 0 1 {name=l83 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 20 1120 0 1 {name=l84 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1120 0 0 {name=Mbx1 W=4 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 1150 0 1 {name=l85 sig_type=std_logic lab=la}
+C {sky130_fd_pr/pfet_01v8.sym} 700 1120 0 0 {name=Mpxa W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8  spiceprefix=X}
+C {devices/lab_pin.sym} 720 1150 0 1 {name=l85 sig_type=std_logic lab=o1b}
 C {devices/lab_pin.sym} 680 1120 0 0 {name=l86 sig_type=std_logic lab=chop_b}
-C {devices/lab_pin.sym} 720 1090 0 1 {name=l87 sig_type=std_logic lab=pb}
+C {devices/lab_pin.sym} 720 1090 0 1 {name=l87 sig_type=std_logic lab=xa}
 C {devices/lab_pin.sym} 720 1120 0 1 {name=l88 sig_type=std_logic lab=vdd}
-T {chopper B, crossed} 830 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1120 0 0 {name=Mbx2 W=4 L=0.35 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 1420 1150 0 1 {name=l89 sig_type=std_logic lab=lb}
+T {pmos halves, crossed} 830 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1400 1120 0 0 {name=Mpxb W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8  spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1150 0 1 {name=l89 sig_type=std_logic lab=o1a}
 C {devices/lab_pin.sym} 1380 1120 0 0 {name=l90 sig_type=std_logic lab=chop_b}
-C {devices/lab_pin.sym} 1420 1090 0 1 {name=l91 sig_type=std_logic lab=pa}
+C {devices/lab_pin.sym} 1420 1090 0 1 {name=l91 sig_type=std_logic lab=xb}
 C {devices/lab_pin.sym} 1420 1120 0 1 {name=l92 sig_type=std_logic lab=vdd}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1280 0 0 {name=Mla W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1280 0 0 {name=Mla W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1310 0 1 {name=l93 sig_type=std_logic lab=la}
 C {devices/lab_pin.sym} -20 1280 0 0 {name=l94 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 20 1250 0 1 {name=l95 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 1280 0 1 {name=l96 sig_type=std_logic lab=vdd}
-T {25 uA load, 2.5 x the unit} 130 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1280 0 0 {name=Mlb W=20 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {25 uA load, 2.5 x the unit; L = 4 for output impedance} 130 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1280 0 0 {name=Mlb W=40 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 1310 0 1 {name=l97 sig_type=std_logic lab=lb}
 C {devices/lab_pin.sym} 680 1280 0 0 {name=l98 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 720 1250 0 1 {name=l99 sig_type=std_logic lab=vdd}
