@@ -19,13 +19,13 @@ C {devices/iopin.sym} -400 200 0 0 {name=p11 lab=vlow}
 C {devices/iopin.sym} -400 220 0 0 {name=p12 lab=vclamp}
 C {devices/iopin.sym} -400 240 0 0 {name=p13 lab=nls}
 C {devices/iopin.sym} -400 260 0 0 {name=p14 lab=nsinkb}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mref W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=iref}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mref W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {iref diode: 10 uA, 5 uA/um, L = 1 for matching} 130 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=Mpb W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {iref diode: 10 uA, L = 4 for a low output conductance in every copy} 130 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=Mpb W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l5 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l6 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l7 sig_type=std_logic lab=vss}
@@ -37,7 +37,7 @@ C {devices/lab_pin.sym} 1380 0 0 0 {name=l10 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {pmos unit: 10 uA at W/L = 8/2, every mirror uses L = 2} 1530 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=Mpt W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 160 0 0 {name=Mpt W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l13 sig_type=std_logic lab=ptail}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l14 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l15 sig_type=std_logic lab=vss}
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 680 160 0 0 {name=l18 sig_type=std_logic lab=ptail}
 C {devices/lab_pin.sym} 720 130 0 1 {name=l19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 720 160 0 1 {name=l20 sig_type=std_logic lab=vdd}
 T {regular pmos unit for the gm tails: low gds at L = 4} 830 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 160 0 0 {name=Mpc W=2 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 160 0 0 {name=Mpc W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 130 0 1 {name=l21 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 1380 160 0 0 {name=l22 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1420 190 0 1 {name=l23 sig_type=std_logic lab=vss}
@@ -137,17 +137,17 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1120 0 0 {name=Cvig model=cap_mim_m3_1 W=10 
 C {devices/lab_pin.sym} 0 1090 0 1 {name=l78 sig_type=std_logic lab=vig}
 C {devices/lab_pin.sym} 0 1150 0 1 {name=l79 sig_type=std_logic lab=vss}
 T {compensation of the v-to-i loop} 130 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1120 0 0 {name=Mvx W=8 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 1120 0 0 {name=Mvx W=32 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 1090 0 1 {name=l80 sig_type=std_logic lab=vid}
 C {devices/lab_pin.sym} 680 1120 0 0 {name=l81 sig_type=std_logic lab=vig}
 C {devices/lab_pin.sym} 720 1150 0 1 {name=l82 sig_type=std_logic lab=vx}
 C {devices/lab_pin.sym} 720 1120 0 1 {name=l83 sig_type=std_logic lab=vss}
-T {lvt follower: its gate stays inside the amplifier's range} 830 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 1120 0 0 {name=Rrep[24:0] W=2.85 L=7.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1400 1090 0 1 {name=l84 sig_type=std_logic lab=vx,vx[1:24]}
-C {devices/lab_pin.sym} 1400 1150 0 1 {name=l85 sig_type=std_logic lab=vx[1:24],vss}
+T {wide lvt follower: a low gate voltage leaves the pair's output device 0.3 V} 830 1100 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 1400 1120 0 0 {name=Rrep[26:0] W=2.85 L=7.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 1090 0 1 {name=l84 sig_type=std_logic lab=vx,vx[1:26]}
+C {devices/lab_pin.sym} 1400 1150 0 1 {name=l85 sig_type=std_logic lab=vx[1:26],vss}
 C {devices/lab_pin.sym} 1380 1120 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {25 string units: irep = vpcm / 25 kohm = 4 x the half-sink current, so the outputs sit near 2 vpcm, the plate's high terminal} 1530 1100 0 0 0.2 0.2 {}
+T {27 string units: irep = vpcm / 27 kohm = 4 x the half-sink current, so the shift is 0.92 vpcm and the outputs sit near 0.8 V} 1530 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1280 0 0 {name=Mvid W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1310 0 1 {name=l87 sig_type=std_logic lab=vid}
 C {devices/lab_pin.sym} -20 1280 0 0 {name=l88 sig_type=std_logic lab=vid}
@@ -166,3 +166,9 @@ C {devices/lab_pin.sym} 1380 1280 0 0 {name=l96 sig_type=std_logic lab=nls}
 C {devices/lab_pin.sym} 1420 1310 0 1 {name=l97 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 1280 0 1 {name=l98 sig_type=std_logic lab=vss}
 T {replica of the half sinks} 1530 1260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1440 0 0 {name=Mrefc W=48 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1410 0 1 {name=l200 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} -20 1440 0 0 {name=l201 sig_type=std_logic lab=ncas}
+C {devices/lab_pin.sym} 20 1470 0 1 {name=l202 sig_type=std_logic lab=nref}
+C {devices/lab_pin.sym} 20 1440 0 1 {name=l203 sig_type=std_logic lab=vss}
+T {cascode of the iref diode, the same as the plate drive's reference cascode, so both mirror halves share one drain voltage} 130 1420 0 0 0.2 0.2 {}

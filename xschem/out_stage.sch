@@ -72,7 +72,7 @@ C {devices/lab_pin.sym} 0 670 0 1 {name=l40 sig_type=std_logic lab=scm[1:3],sc2}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l41 sig_type=std_logic lab=vss}
 T {83 kohm between the sources: a linear range of about 0.8 V} 130 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 640 0 0 {name=Mca W=4 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 670 0 1 {name=l42 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 670 0 1 {name=l42 sig_type=std_logic lab=nxa}
 C {devices/lab_pin.sym} 680 640 0 0 {name=l43 sig_type=std_logic lab=centre}
 C {devices/lab_pin.sym} 720 610 0 1 {name=l44 sig_type=std_logic lab=sc1}
 C {devices/lab_pin.sym} 720 640 0 1 {name=l45 sig_type=std_logic lab=sc1}
@@ -127,12 +127,12 @@ C {devices/lab_pin.sym} 680 1120 0 0 {name=l79 sig_type=std_logic lab=nx}
 C {devices/lab_pin.sym} 720 1150 0 1 {name=l80 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 1120 0 1 {name=l81 sig_type=std_logic lab=vss}
 T {taken from the fixed current} 830 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1120 0 0 {name=Mt5 W=45 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1120 0 0 {name=Mt5 W=46.2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1150 0 1 {name=l82 sig_type=std_logic lab=nsink}
 C {devices/lab_pin.sym} 1380 1120 0 0 {name=l83 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1420 1090 0 1 {name=l84 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 1120 0 1 {name=l85 sig_type=std_logic lab=vdd}
-T {56 uA fixed current into the sink replica; the trim takes a small part of it} 1530 1100 0 0 0.2 0.2 {}
+T {57.7 uA fixed current into the sink replica; the trim takes about 0.8 uA of it at every corner, mid-range} 1530 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=Mnd W=16 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1250 0 1 {name=l86 sig_type=std_logic lab=nsink}
 C {devices/lab_pin.sym} -20 1280 0 0 {name=l87 sig_type=std_logic lab=nsink}
@@ -174,7 +174,7 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 700 1600 0 0 {name=Ci model=cap_mim_m3_1 W=70 
 C {devices/lab_pin.sym} 700 1570 0 1 {name=l113 sig_type=std_logic lab=cmi}
 C {devices/lab_pin.sym} 700 1630 0 1 {name=l114 sig_type=std_logic lab=vss}
 T {10 pF integrator: the trim crosses over near 200 kHz, far under the common-mode loop} 830 1580 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1600 0 0 {name=Mnc W=1 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1400 1600 0 0 {name=Mnc W=2 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1570 0 1 {name=l115 sig_type=std_logic lab=nsink}
 C {devices/lab_pin.sym} 1380 1600 0 0 {name=l116 sig_type=std_logic lab=cmi}
 C {devices/lab_pin.sym} 1420 1630 0 1 {name=l117 sig_type=std_logic lab=ncs}
@@ -209,3 +209,9 @@ T {3 pF from the centre: Miller capacitance for the common mode alone, so the fa
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 2600 0 0 {name=Cmb model=cap_mim_m3_1 W=38 L=38 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 700 2570 0 1 {name=l135 sig_type=std_logic lab=centre}
 C {devices/lab_pin.sym} 700 2630 0 1 {name=l136 sig_type=std_logic lab=o1b}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 700 2700 0 0 {name=Mnxa W=5.33 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 720 2670 0 1 {name=l300 sig_type=std_logic lab=nxa}
+C {devices/lab_pin.sym} 680 2700 0 0 {name=l301 sig_type=std_logic lab=nxa}
+C {devices/lab_pin.sym} 720 2730 0 1 {name=l302 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 2700 0 1 {name=l303 sig_type=std_logic lab=vss}
+T {dummy diode at the density of nx, so the centre side of the cmfb pair sees the reference side's drain voltage} 830 2680 0 0 0.2 0.2 {}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 40 {}
+B 4 -100 -20 100 60 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=vdd dir=inout}
 L 7 -120 0 -100 0 {}
 T {vdd} -95 -6 0 0 0.15 0.15 {}
@@ -20,5 +20,8 @@ T {iref} 95 -6 0 1 0.15 0.15 {}
 B 5 117.5 17.5 122.5 22.5 {name=vm dir=inout}
 L 7 120 20 100 20 {}
 T {vm} 95 14 0 1 0.15 0.15 {}
+B 5 -122.5 37.5 -117.5 42.5 {name=ncas dir=in}
+L 7 -120 40 -100 40 {}
+T {ncas} -95 34 0 0 0.15 0.15 {}
 T {@symname} 0 -40 0 0 0.25 0.25 {hcenter=true}
-T {@name} 0 45 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 65 0 0 0.2 0.2 {hcenter=true}
