@@ -184,7 +184,7 @@ C {sky130_fd_pr/res_high_po.sym} 0 1760 0 0 {name=Rnc[11:0] W=0.69 L=84 model=re
 C {devices/lab_pin.sym} 0 1730 0 1 {name=l119 sig_type=std_logic lab=ncs,ncr[1:11]}
 C {devices/lab_pin.sym} 0 1790 0 1 {name=l120 sig_type=std_logic lab=ncr[1:11],vss}
 C {devices/lab_pin.sym} -20 1760 0 0 {name=l121 sig_type=std_logic lab=vss}
-T {480 kohm: the trim spans about 1.4 uA, 5 uA at the sinks, which the fast loop absorbs without railing} 130 1740 0 0 0.2 0.2 {}
+T {480 kohm: W = 2 lets the trim span about 2.8 uA, 10 uA at the sinks, which the fast loop absorbs without railing} 130 1740 0 0 0.2 0.2 {}
 C {devices/capa.sym} 700 1760 0 0 {name=Cwoutp m=1 value=20f footprint=1206 device="wire load estimate"}
 C {devices/lab_pin.sym} 700 1730 0 1 {name=l122 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 700 1790 0 1 {name=l123 sig_type=std_logic lab=vss}
