@@ -19,6 +19,7 @@ C {devices/iopin.sym} -400 200 0 0 {name=p11 lab=vlow}
 C {devices/iopin.sym} -400 220 0 0 {name=p12 lab=vclamp}
 C {devices/iopin.sym} -400 240 0 0 {name=p13 lab=nls}
 C {devices/iopin.sym} -400 260 0 0 {name=p14 lab=nsinkb}
+C {devices/iopin.sym} -400 280 0 0 {name=p15 lab=ncas2}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mref W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=iref}
@@ -55,14 +56,14 @@ C {devices/lab_pin.sym} 1380 160 0 0 {name=l22 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1420 190 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 160 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {copy of iref for the cascode gate} 1530 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 320 0 0 {name=Mpcas W=1.5 L=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 320 0 0 {name=Mpcas W=3 L=2.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l25 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l26 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {long narrow diode: pcas sets the loads about 0.5 V from vdd} 130 300 0 0 0.2 0.2 {}
+T {long diode: pcas sets the loads about 0.35 V from vdd} 130 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 320 0 0 {name=Mnc W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 350 0 1 {name=l29 sig_type=std_logic lab=ncas}
+C {devices/lab_pin.sym} 720 350 0 1 {name=l29 sig_type=std_logic lab=ncas2}
 C {devices/lab_pin.sym} 680 320 0 0 {name=l30 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 720 290 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 720 320 0 1 {name=l32 sig_type=std_logic lab=vdd}
@@ -72,12 +73,12 @@ C {devices/lab_pin.sym} 1420 290 0 1 {name=l33 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 1380 320 0 0 {name=l34 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 1420 350 0 1 {name=l35 sig_type=std_logic lab=ncs[0]}
 C {devices/lab_pin.sym} 1420 320 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {cascode replica at the cascodes' current density: folding nodes near 0.48 V} 1530 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 480 0 0 {name=Rncas[47:0] W=2.85 L=7.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 450 0 1 {name=l37 sig_type=std_logic lab=ncs[0:47]}
-C {devices/lab_pin.sym} 0 510 0 1 {name=l38 sig_type=std_logic lab=ncs[1:47],vss}
+T {cascode replica: folding nodes near 0.55 V, 0.15 V over the sink degeneration} 1530 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 480 0 0 {name=Rncas[57:0] W=2.85 L=7.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 450 0 1 {name=l37 sig_type=std_logic lab=ncs[0:57]}
+C {devices/lab_pin.sym} 0 510 0 1 {name=l38 sig_type=std_logic lab=ncs[1:57],vss}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l39 sig_type=std_logic lab=vss}
-T {48 string units, tracks the sink degeneration} 130 460 0 0 0.2 0.2 {}
+T {58 string units, tracks the sink degeneration} 130 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 480 0 0 {name=Msb W=7 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 510 0 1 {name=l40 sig_type=std_logic lab=nsinkb}
 C {devices/lab_pin.sym} 680 480 0 0 {name=l41 sig_type=std_logic lab=pbias}
@@ -172,3 +173,8 @@ C {devices/lab_pin.sym} -20 1440 0 0 {name=l201 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l202 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 20 1440 0 1 {name=l203 sig_type=std_logic lab=vss}
 T {cascode of the iref diode, the same as the plate drive's reference cascode, so both mirror halves share one drain voltage} 130 1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 700 1600 0 0 0 0 {name=Rnc2[23:0] W=2.85 L=7.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 700 1570 0 1 {name=l310 sig_type=std_logic lab=ncas2,nc2[1:23]}
+C {devices/lab_pin.sym} 700 1630 0 1 {name=l311 sig_type=std_logic lab=nc2[1:23],ncas}
+C {devices/lab_pin.sym} 680 1600 0 0 {name=l312 sig_type=std_logic lab=vss}
+T {24 string units above ncas: the inner cascodes keep about 0.16 V, tracking the resistor corner} 830 1580 0 0 0.2 0.2 {}

@@ -7,7 +7,7 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -100 -20 100 140 {}
+B 4 -100 -20 100 160 {}
 B 5 -122.5 -2.5 -117.5 2.5 {name=vdd dir=inout}
 L 7 -120 0 -100 0 {}
 T {vdd} -95 -6 0 0 0.15 0.15 {}
@@ -50,5 +50,8 @@ T {nls} 95 94 0 1 0.15 0.15 {}
 B 5 117.5 117.5 122.5 122.5 {name=nsinkb dir=inout}
 L 7 120 120 100 120 {}
 T {nsinkb} 95 114 0 1 0.15 0.15 {}
+B 5 -122.5 137.5 -117.5 142.5 {name=ncas2 dir=inout}
+L 7 -120 140 -100 140 {}
+T {ncas2} -95 134 0 0 0.15 0.15 {}
 T {@symname} 0 -40 0 0 0.25 0.25 {hcenter=true}
-T {@name} 0 145 0 0 0.2 0.2 {hcenter=true}
+T {@name} 0 165 0 0 0.2 0.2 {hcenter=true}

@@ -17,24 +17,24 @@ C {devices/iopin.sym} -400 160 0 0 {name=p9 lab=vclamp}
 C {devices/iopin.sym} -400 180 0 0 {name=p10 lab=vlow}
 C {devices/iopin.sym} -400 200 0 0 {name=p11 lab=nsink}
 C {devices/iopin.sym} -400 220 0 0 {name=p12 lab=pbias}
-C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Moa W=40 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Moa W=24 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=o1a}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {class-A output, 150 uA: about 1.6 mS, for an output pole near 25 MHz with 10 pF} 130 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=Mob W=40 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {class-A output, 300 uA: narrow, so the first-stage outputs sit near 0.95 V over three nmos levels; the current keeps the output pole for the common-mode loop} 130 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=Mob W=24 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 -30 0 1 {name=l5 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 680 0 0 0 {name=l6 sig_type=std_logic lab=o1b}
 C {devices/lab_pin.sym} 720 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=Mla W=240 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 0 0 0 {name=Mla W=480 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 30 0 1 {name=l9 sig_type=std_logic lab=outp}
 C {devices/lab_pin.sym} 1380 0 0 0 {name=l10 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1420 -30 0 1 {name=l11 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
-T {150 uA load, 15 x the unit; L = 4, since the string is the larger output load} 1530 -20 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 160 0 0 {name=Mlb W=240 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {300 uA load, 30 x the unit; L = 4, since the string is the larger output load} 1530 -20 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 160 0 0 {name=Mlb W=480 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 190 0 1 {name=l13 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} -20 160 0 0 {name=l14 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 20 130 0 1 {name=l15 sig_type=std_logic lab=vdd}
@@ -127,12 +127,12 @@ C {devices/lab_pin.sym} 680 1120 0 0 {name=l79 sig_type=std_logic lab=nx}
 C {devices/lab_pin.sym} 720 1150 0 1 {name=l80 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 1120 0 1 {name=l81 sig_type=std_logic lab=vss}
 T {taken from the fixed current} 830 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1120 0 0 {name=Mt5 W=46.2 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1120 0 0 {name=Mt5 W=45.3 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1150 0 1 {name=l82 sig_type=std_logic lab=nsink}
 C {devices/lab_pin.sym} 1380 1120 0 0 {name=l83 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1420 1090 0 1 {name=l84 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 1120 0 1 {name=l85 sig_type=std_logic lab=vdd}
-T {57.7 uA fixed current into the sink replica; the trim takes about 0.8 uA of it at every corner, mid-range} 1530 1100 0 0 0.2 0.2 {}
+T {56.6 uA fixed current into the sink replica; the trim takes 0.4 to 0.8 uA of it, mid-range at every corner} 1530 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=Mnd W=16 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1250 0 1 {name=l86 sig_type=std_logic lab=nsink}
 C {devices/lab_pin.sym} -20 1280 0 0 {name=l87 sig_type=std_logic lab=nsink}
