@@ -8,14 +8,24 @@ CELLS := bias plate_drive spin_matrix gm_core chop_fb fold_cascode out_stage rst
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUTS := gm_core
 
 include mk/sequencer.mk
 
-.PHONY: all netlists function test pytest signoff clean speed dr1 dr2 dr3 dr4 dr5 dr6
+.PHONY: all netlists layout function test pytest signoff clean speed dr1 dr2 dr3 dr4 dr5 dr6
 
-all: netlists sequencer
+all: netlists sequencer layout
 
 netlists: $(NETLISTS)
+
+layout: $(LAYOUTS:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl
+	@mkdir -p $(dir $@)
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1
+	@grep "^magic drc" build/layout/$*.log
+	@test -s $@ || { tail -20 build/layout/$*.log; echo "no layout for $*"; exit 1; }
 
 # xschem exits 1 with no netlist where HOME has no .xschem
 build/xschem/%.spice: xschem/%.sch xschem/%.sym

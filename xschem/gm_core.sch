@@ -66,10 +66,3 @@ C {devices/lab_pin.sym} 20 510 0 1 {name=l33 sig_type=std_logic lab=oa}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l34 sig_type=std_logic lab=in2n}
 C {devices/lab_pin.sym} 20 450 0 1 {name=l35 sig_type=std_logic lab=sb2}
 C {devices/lab_pin.sym} 20 480 0 1 {name=l36 sig_type=std_logic lab=sb2}
-C {devices/capa.sym} 700 480 0 0 {name=Cwoa m=1 value=20f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 700 450 0 1 {name=l37 sig_type=std_logic lab=oa}
-C {devices/lab_pin.sym} 700 510 0 1 {name=l38 sig_type=std_logic lab=vss}
-T {route to the folding nodes} 830 460 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1400 480 0 0 {name=Cwob m=1 value=20f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 1400 450 0 1 {name=l39 sig_type=std_logic lab=ob}
-C {devices/lab_pin.sym} 1400 510 0 1 {name=l40 sig_type=std_logic lab=vss}
