@@ -153,16 +153,3 @@ T {2 pF from each output: the centre follows the common mode above the taps' 1.6
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1400 1440 0 0 {name=Cfn model=cap_mim_m3_1 W=32 L=32 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1400 1410 0 1 {name=l97 sig_type=std_logic lab=outn}
 C {devices/lab_pin.sym} 1400 1470 0 1 {name=l98 sig_type=std_logic lab=centre}
-C {devices/capa.sym} 0 1600 0 0 {name=Cwt100p m=1 value=10f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 0 1570 0 1 {name=l99 sig_type=std_logic lab=t100p}
-C {devices/lab_pin.sym} 0 1630 0 1 {name=l100 sig_type=std_logic lab=vss}
-T {tap routes} 130 1580 0 0 0.2 0.2 {}
-C {devices/capa.sym} 700 1600 0 0 {name=Cwt100n m=1 value=10f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 700 1570 0 1 {name=l101 sig_type=std_logic lab=t100n}
-C {devices/lab_pin.sym} 700 1630 0 1 {name=l102 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 1400 1600 0 0 {name=Cwt400p m=1 value=10f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 1400 1570 0 1 {name=l103 sig_type=std_logic lab=t400p}
-C {devices/lab_pin.sym} 1400 1630 0 1 {name=l104 sig_type=std_logic lab=vss}
-C {devices/capa.sym} 0 1760 0 0 {name=Cwt400n m=1 value=10f footprint=1206 device="wire load estimate"}
-C {devices/lab_pin.sym} 0 1730 0 1 {name=l105 sig_type=std_logic lab=t400n}
-C {devices/lab_pin.sym} 0 1790 0 1 {name=l106 sig_type=std_logic lab=vss}
