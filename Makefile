@@ -10,10 +10,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUTS := gm_core rstring
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 include mk/sequencer.mk
 
-.PHONY: all netlists layout function test pytest signoff clean speed dr1 dr2 dr3 dr4 dr5 dr6
+.PHONY: all netlists layout png function test pytest signoff clean speed dr1 dr2 dr3 dr4 dr5 dr6
 
 all: netlists sequencer layout
 
@@ -26,6 +27,10 @@ build/layout/%.gds: layout/%.tcl
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../$< < /dev/null > $*.log 2>&1
 	@grep "^magic drc" build/layout/$*.log
 	@test -s $@ || { tail -20 build/layout/$*.log; echo "no layout for $*"; exit 1; }
+
+# pictures of the drawn cells for doc/, generated from the GDS
+png: layout
+	for cell in $(LAYOUTS); do $(KLAYOUT_PYTHON) tools/layout_png.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
 
 # xschem exits 1 with no netlist where HOME has no .xschem
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
