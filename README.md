@@ -105,8 +105,13 @@ configuration in `signoff/`:
 
     make test
 
-`make all` builds the netlists of the xschem cells and the sequencer's Icarus
-build. The design-review runs are `make dr1` to `make dr6`, and `make speed`
+`make all` builds the netlists of the xschem cells, the sequencer's Icarus
+build and the layouts of gm_core and rstring, which Magic draws from
+`layout/gm_core.tcl` and `layout/rstring.tcl` into `build/layout/` (`make
+layout`). `make png` renews their pictures in `doc/`. The floorplans and their
+results are described in the document Layout of gm_core and rstring.
+
+The design-review runs are `make dr1` to `make dr6`, and `make speed`
 records the simulator's speed. Each writes its record under `runs/`.
 
 ## Sign-off
@@ -118,6 +123,7 @@ failing item is on the list of open items in `signoff/pending`, which CI prints.
 ## Tools
 
 ngspice 45 with XSPICE and its Icarus co-simulation, xschem with the SKY130
-symbols, Icarus Verilog, Python 3 with numpy, scipy and pytest, and the SKY130
+symbols, Magic with the kit's sky130A technology, the klayout Python module
+(for the pictures only), Icarus Verilog, Python 3 with numpy, scipy and pytest, and the SKY130
 kit under `$PDK_ROOT`. `.ci/run` installs the Python packages and the Debian
 packages that the build uses.
