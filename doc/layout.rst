@@ -148,6 +148,25 @@ The extracted fingers of gm_core sit in other model bins than the single wide
 devices of the schematic. The two tails draw 202 uA in the layout against 194
 uA in the schematic, and Gm1 is 0.293 mS against 0.287 mS at tt.
 
+With the layout keys in the models configuration, the channel's benches
+simulate both extracted cells. ``signoff sim signoff/hall_fe.toml gain --corner
+tt`` and the same with ``--schematic`` (the schematics without their wire-load
+estimates), and the stability bench in the same two views, gave:
+
+======================================= =========== ================
+Figure at tt                            schematic   extracted cells
+======================================= =========== ================
+gain.g400                               397.06      397.33
+gain.g100                               100.42      100.62
+stability.cl_g400                       396.8       397.2
+stability.cl_g100                       99.88       100.04
+stability.pm_g100_deg                   79.3        78.2
+stability.pm_cm_deg                     86.7        84.6
+======================================= =========== ================
+
+The extracted gain run took about 30 CPU minutes, several times the schematic
+run, so the channel's transient benches are slower with the drawn cells.
+
 The planted fault gm_core_unit_typo (tests/faults) types the last input unit of
 the upper row as M1a in place of M2a. LVS catches it in the same run, reporting
 M1a at W = 75 um and M2a at W = 45 um.
