@@ -164,8 +164,9 @@ stability.pm_g100_deg                   79.3        78.2
 stability.pm_cm_deg                     86.7        84.6
 ======================================= =========== ================
 
-The extracted gain run took about 30 CPU minutes, several times the schematic
-run, so the channel's transient benches are slower with the drawn cells.
+On the shared machine the extracted gain run took 29.5 minutes of wall time
+against 15.8 minutes for the schematic run, each on one thread, so the
+channel's transient benches run about twice as long with the drawn cells.
 
 The planted fault gm_core_unit_typo (tests/faults) types the last input unit of
 the upper row as M1a in place of M2a. LVS catches it in the same run, reporting
