@@ -127,12 +127,12 @@ C {devices/lab_pin.sym} 680 1120 0 0 {name=l79 sig_type=std_logic lab=nx}
 C {devices/lab_pin.sym} 720 1150 0 1 {name=l80 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 720 1120 0 1 {name=l81 sig_type=std_logic lab=vss}
 T {taken from the fixed current} 830 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1120 0 0 {name=Mt5 W=45.3 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1120 0 0 {name=Mt5 W=46.6 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 1420 1150 0 1 {name=l82 sig_type=std_logic lab=nsink}
 C {devices/lab_pin.sym} 1380 1120 0 0 {name=l83 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 1420 1090 0 1 {name=l84 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 1120 0 1 {name=l85 sig_type=std_logic lab=vdd}
-T {56.6 uA fixed current into the sink replica; the trim takes 0.4 to 0.8 uA of it, mid-range at every corner} 1530 1100 0 0 0.2 0.2 {}
+T {58.3 uA fixed current into the sink replica; the trim takes part of it, within its range at every corner} 1530 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=Mnd W=16 L=1 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1250 0 1 {name=l86 sig_type=std_logic lab=nsink}
 C {devices/lab_pin.sym} -20 1280 0 0 {name=l87 sig_type=std_logic lab=nsink}
