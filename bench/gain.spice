@@ -45,12 +45,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
-save vdd range bfield outp outn xdut.xcore.in1p xdut.xcore.in1n xdut.chop xdut.shorted
+save vdd range bfield outp outn xdut.xcore.xopen.in1p xdut.xcore.xopen.in1n xdut.chop xdut.shorted
 tran 0.5n 42u
 
 let b = v(bfield)
 let vd = v(outp) - v(outn)
-let vs = v(xdut.xcore.in1p) - v(xdut.xcore.in1n)
+let vs = v(xdut.xcore.xopen.in1p) - v(xdut.xcore.xopen.in1n)
 let chop = v(xdut.chop)
 let short = v(xdut.shorted)
 

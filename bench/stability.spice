@@ -3,6 +3,7 @@ Hall front end loop stability, static phase 0, gain 400, gain 100 and common mod
 .param vdd=1.8
 
 * no .temp here, because a deck's own .temp overrides the corner temperature
+.include ../spice/hall_fe.spice
 .include ../bench/hall_plate.spice
 .include ../build/xschem/bias.spice
 .include ../build/xschem/plate_drive.spice
@@ -12,22 +13,6 @@ Hall front end loop stability, static phase 0, gain 400, gain 100 and common mod
 .include ../build/xschem/fold_cascode.spice
 .include ../build/xschem/out_stage.spice
 .include ../build/xschem/rstring.spice
-
-* core with its loops brought out
-* This mirrors hall_core in spice/hall_fe.spice and must follow it. GM2's inputs
-* (gp, gn) are apart from chop_fb's outputs (fbp, fbn), and the string's inputs
-* (sp, sn) are apart from the outputs, so the bench can break either loop.
-.subckt hall_core_open vdd vss iref pa pb pc pd outp outn bias0 bias1 bias2 bias3
-+ sense0 sense1 sense2 sense3 fb400_0 fb400_1 fb100_0 fb100_1 shorted chop fbp fbn gp gn sp sn
-xbias vdd vss iref vhi vlo pbias ptail pcas ncas vpcm vlow vclamp nls nsinkb bias
-xdrive vdd vss iref vm plate_drive
-xspin vdd vss vm pa pb pc pd in1p in1n vhi vlo bias0 bias1 bias2 bias3 sense0 sense1 sense2 sense3 shorted spin_matrix
-xgm vdd vss in1p in1n gp gn fa fb ptail gm_core
-xfb vdd vss t400p t400n t100p t100n fbp fbn fb400_0 fb400_1 fb100_0 fb100_1 shorted chop_fb
-xfold vdd vss fa fb o1a o1b chop nsink nsinkb ncas pcas pbias fold_cascode
-xout vdd vss o1a o1b outp outn centre vpcm vclamp vlow nsink pbias out_stage
-xstr vdd vss sp sn t100p t400p centre t400n t100n nls chop rstring
-.ends hall_core_open
 
 * supply and field
 * +49.875 mT cancels the plate's own offset in phase 0, so the outputs sit near
