@@ -3,18 +3,9 @@ Hall front end bandwidth bench, 2 mT step at gain 400 then 8 mT step at gain 100
 .param vdd=1.8
 
 * no .temp here, because a deck's own .temp overrides the corner temperature
-.include ../spice/hall_fe.spice
-.include ../spice/sequencer_cosim.spice
-.include ../bench/hall_plate.spice
-.include ../build/xschem/bias.spice
-.include ../build/xschem/plate_drive.spice
-.include ../build/xschem/spin_matrix.spice
-.include ../build/xschem/gm_core.spice
-.include ../build/xschem/chop_fb.spice
-.include ../build/xschem/fold_cascode.spice
-.include ../build/xschem/out_stage.spice
-.include ../build/xschem/rstring.spice
+.include ../bench/channel.spice
 
+.option klu
 
 * supply and reference current
 vsupply vdd 0 {vdd}
@@ -42,11 +33,14 @@ cloadn outn 0 10p
 
 .control
 set num_threads=1
+* The A devices force trtol to 1, which crowds time points after every clock
+* edge, so xtrtol restores the default of 7.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
 save vdd range bfield outp outn xdut.chop
-tran 0.5n 34u
+tran 1n 34u
 
 let b = v(bfield)
 let vd = v(outp) - v(outn)

@@ -13,18 +13,9 @@ Hall front end linearity bench, nine fields at gain 400 then nine at gain 100
 .param lead=5u
 
 * no .temp here, because a deck's own .temp overrides the corner temperature
-.include ../spice/hall_fe.spice
-.include ../spice/sequencer_cosim.spice
-.include ../bench/hall_plate.spice
-.include ../build/xschem/bias.spice
-.include ../build/xschem/plate_drive.spice
-.include ../build/xschem/spin_matrix.spice
-.include ../build/xschem/gm_core.spice
-.include ../build/xschem/chop_fb.spice
-.include ../build/xschem/fold_cascode.spice
-.include ../build/xschem/out_stage.spice
-.include ../build/xschem/rstring.spice
+.include ../bench/channel.spice
 
+.option klu
 
 * supply and reference current
 vsupply vdd 0 {vdd}
@@ -69,10 +60,13 @@ xplate pa pb pc pd bfield hall_plate
 cloadp outp 0 10p
 cloadn outn 0 10p
 
-.tran 0.5n {lead+9*point400+9*point100}
+.tran 1n {lead+9*point400+9*point100}
 
 .control
 set num_threads=1
+* The A devices force trtol to 1, which crowds time points after every clock
+* edge, so xtrtol restores the default of 7.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=15

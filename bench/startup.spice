@@ -3,18 +3,9 @@ Hall front end start-up bench, 10 us supply ramp, +10 mT, gain 400
 .param vdd=1.8
 
 * no .temp here, because a deck's own .temp overrides the corner temperature
-.include ../spice/hall_fe.spice
-.include ../spice/sequencer_cosim.spice
-.include ../bench/hall_plate.spice
-.include ../build/xschem/bias.spice
-.include ../build/xschem/plate_drive.spice
-.include ../build/xschem/spin_matrix.spice
-.include ../build/xschem/gm_core.spice
-.include ../build/xschem/chop_fb.spice
-.include ../build/xschem/fold_cascode.spice
-.include ../build/xschem/out_stage.spice
-.include ../build/xschem/rstring.spice
+.include ../bench/channel.spice
 
+.option klu
 
 * supply, reference current and pins
 * The reference current ramps with the supply, and en is pulled up to it.
@@ -56,11 +47,14 @@ sholdn vdd outn_high hold 0 switch_hold
 
 .control
 set num_threads=1
+* The A devices force trtol to 1, which crowds time points after every clock
+* edge, so xtrtol restores the default of 7.
+set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
 save vdd outp outn outp_high outn_high xdut.chop
-tran 0.5n 35u uic
+tran 1n 35u uic
 
 let chop = v(xdut.chop)
 let vd = v(outp) - v(outn)

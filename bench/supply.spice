@@ -3,18 +3,9 @@ Hall front end supply current bench, gain 400, zero field
 .param vdd=1.8
 
 * no .temp here, because a deck's own .temp overrides the corner temperature
-.include ../spice/hall_fe.spice
-.include ../spice/sequencer_cosim.spice
-.include ../bench/hall_plate.spice
-.include ../build/xschem/bias.spice
-.include ../build/xschem/plate_drive.spice
-.include ../build/xschem/spin_matrix.spice
-.include ../build/xschem/gm_core.spice
-.include ../build/xschem/chop_fb.spice
-.include ../build/xschem/fold_cascode.spice
-.include ../build/xschem/out_stage.spice
-.include ../build/xschem/rstring.spice
+.include ../bench/channel.spice
 
+.option klu
 
 * supply and reference current
 * The reference current has its own rail, so vsupply carries the channel's
@@ -42,8 +33,11 @@ cloadn outn 0 10p
 
 .control
 set num_threads=1
+* The A devices force trtol to 1, which crowds time points after every clock
+* edge, so xtrtol restores the default of 7.
+set xtrtol=7
 save vdd vsupply#branch xdut.chop
-tran 0.5n 8u
+tran 1n 8u
 
 * mean over 6 to 8 us, four whole spinning periods of 500 ns
 * A failed meas leaves its vector as it was, so the check starts from 0.
