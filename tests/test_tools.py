@@ -6,6 +6,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 
 import noise_table  # noqa: E402
+import speed_check  # noqa: E402
 import variant  # noqa: E402
 
 
@@ -43,3 +44,27 @@ def test_variant_reads_only_its_bench_and_corner():
             "row offset_g400, met on the schematic\n")
     assert variant.figures(text, "offset", "tt") == {"g400_uv": 3.3287, "g100_uv": -3.1939, "ripple_mvpp": 66.014}
     assert variant.figures(text, "offset", "ff_cold") == {}
+
+
+def test_speed_check_counts_the_runs_of_a_whole_signoff_run():
+    data, rows = speed_check.specs(speed_check.ROOT / "signoff/hall_fe.toml")
+    runs = speed_check.runs_per_bench(data, rows)
+    assert runs["offset"] == 40
+    assert runs["function"] == 5
+    assert runs["supply"] == 1
+    assert runs["linearity"] == 4
+
+
+def test_speed_check_window_of_one_and_two_sided_rows():
+    assert speed_check.window({"min": -40.0, "max": 40.0}) == 80.0
+    assert speed_check.window({"min": 60.0}) == 60.0
+    assert speed_check.window({"max": 0.5}) == 0.5
+
+
+def test_speed_check_reads_the_summary_line_at_tt_only(tmp_path):
+    path = tmp_path / "gain.out"
+    path.write_text("gain ss_hot: g400=368.1\n"
+                    "gain tt: g400=396.94, g100=100.42\n"
+                    "row gain_g400, met on the schematic: 396.941 V/V (at least 392, at most 408) at tt\n")
+    assert speed_check.figures(path, "gain") == {"g400": 396.94, "g100": 100.42}
+    assert speed_check.figures(path, "offset") == {}
