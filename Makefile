@@ -74,10 +74,16 @@ dr6: all runs
 	-git describe --always --dirty > runs/dr6.txt; $(SIM) bandwidth --corner ss_hot >> runs/dr6.txt 2>&1; cat runs/dr6.txt
 
 # simulator speed of the function bench, a record and not a timed test
+# CPU seconds grow with the machine's load, so the time points and the load average are recorded too.
+SPEED_LOG := build/signoff/hall_fe.sim.function/spec/function/tt/run.log
+
 speed: all runs
 	@{ /usr/bin/time -f "cpu_seconds = %U" $(SIM) function --corner tt; } > runs/speed.log 2>&1; \
 	cpu=$$(sed -n 's/^cpu_seconds = //p' runs/speed.log); \
 	span=$$(sed -n 's/^tran [^ ]* \([0-9.]*\)u.*/\1/p' bench/function.spice | head -1); \
-	echo "function bench at tt: $$cpu CPU seconds for $$span us simulated" > runs/speed.txt; \
-	awk -v c=$$cpu -v s=$$span 'BEGIN { printf "cpu_s_per_simulated_us = %.2f\n", c / s }' >> runs/speed.txt; \
+	points=$$(sed -n 's/^No. of Data Rows : //p' $(SPEED_LOG) | head -1); \
+	test -n "$$cpu" -a -n "$$span" -a -n "$$points" || { cat runs/speed.log; echo "speed: no time or no time points"; exit 1; }; \
+	echo "function bench at tt: $$cpu CPU seconds and $$points time points for $$span us simulated" > runs/speed.txt; \
+	awk -v c=$$cpu -v p=$$points -v s=$$span 'BEGIN { printf "cpu_s_per_simulated_us = %.2f\ntime_points_per_simulated_us = %.0f\n", c / s, p / s }' >> runs/speed.txt; \
+	echo "load_average = $$(cut -d ' ' -f 1 /proc/loadavg) on $$(nproc) cores at the end" >> runs/speed.txt; \
 	cat runs/speed.txt
