@@ -36,7 +36,7 @@ drives 10 pF per side near 0.8 V of common mode.
 | out_stage | xschem/out_stage.sch | class-A outputs, Miller compensation, common-mode feedback |
 | rstring | xschem/rstring.sch | RF/RG string of 1 kohm units, half sinks swapped on chop_out |
 | sequencer | rtl/sequencer.sv | spinning and chopping phases from the 64 MHz clock |
-| top level | spice/hall_fe.spice | `hall_core` (analog) and `hall_fe` (with the sequencer's co-simulation view) |
+| top level | spice/hall_fe.spice | `hall_core_open` (analog, both loops open), `hall_core` (the same with its loops closed) and `hall_fe` (with the sequencer's co-simulation view) |
 
 ## Ports
 
@@ -87,11 +87,22 @@ as it must. On a clean clone with 8 cores and nothing else running, the whole
 of `.ci/run` took 31 minutes of wall time and 199 CPU minutes, just over the
 30 minutes aimed at. The four linearity runs (140 us each) end last.
 
-The transient benches simulate about 6.1 CPU seconds for each simulated
-microsecond (`make speed`, function bench at tt, runs/speed.txt), three times
-slower than the 2 s that the plan assumed. The time goes to the edges of the
-64 MHz clock and of the switch drivers: a 2 us run with the clock source held
-low, so that nothing switches, took 4,128 time points against 8,633 with it.
+Before this change the function bench at tt took about 6.1 CPU seconds per
+simulated microsecond on an idle machine (the earlier record of `make speed`)
+and 3,800 time points, most of them after the edges of the 64 MHz clock and of
+the switch drivers. The transient benches now run with a 1 ns maximum step, KLU
+and `set xtrtol=7` (the XSPICE devices otherwise force trtol to 1), which takes
+the function bench to 2,474 time points per simulated microsecond (`make
+speed`, runs/speed.txt) and moves no figure at tt by more than 1.8% of its
+limit window. From the tt runs of every bench, a whole sign-off run is
+estimated at 0.64 to 0.65 of its CPU time before, about 125 to 130 CPU
+minutes (runs/speed_check.txt, an estimate, not a timed run).
+
+The stability bench breaks the loops of `hall_core_open`, the netlist from
+which `hall_core` is made by joining GM2's inputs to chop_fb's outputs and the
+string's inputs to the outputs, so its margins describe the product. Every
+bench takes the channel and its cells from one include, bench/channel.spice,
+through which signoff still supplies its own view of each cell.
 
 ## Commands
 
