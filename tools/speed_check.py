@@ -45,6 +45,14 @@ def cpu_seconds(path):
     return float(parts["user"]) + float(parts["sys"])
 
 
+def time_points(path):
+    """Transient time points from the line "No. of Data Rows : N" of ngspice's log, if it was kept."""
+    if not path.exists():
+        return None
+    match = re.search(r"No. of Data Rows : (\d+)", path.read_text())
+    return int(match[1]) if match else None
+
+
 def runs_per_bench(data, rows):
     """Runs of each bench in a whole signoff run: its rows' corners times their samples, plus faults."""
     every = [corner["name"] for corner in data["corner"]]
@@ -65,9 +73,11 @@ def runs_per_bench(data, rows):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--before", type=Path, required=True, help="folder of BENCH.out and BENCH.time")
-    parser.add_argument("--after", type=Path, required=True, help="folder of BENCH.out and BENCH.time")
+    parser.add_argument("--before", type=Path, required=True, help="folder of BENCH.out, BENCH.time and BENCH.points")
+    parser.add_argument("--after", type=Path, required=True, help="folder of BENCH.out, BENCH.time and BENCH.points")
     parser.add_argument("--config", type=Path, default=ROOT / "signoff/hall_fe.toml")
+    parser.add_argument("--reference", type=float,
+                        help="CPU minutes of a whole signoff run before the change, on an idle machine")
     args = parser.parse_args()
     data, rows = specs(args.config)
     benches = [bench["name"] for bench in data["bench"] if "deck" in bench]
@@ -93,22 +103,32 @@ def main():
 
     # time
     runs = runs_per_bench(data, rows)
-    total_before = total_after = 0.0
+    total_before = total_after = total_by_points = 0.0
     print()
-    print("| Bench | CPU s before | CPU s after | After / before | Runs in signoff run | CPU min after |")
-    print("|---|---|---|---|---|---|")
+    print("| Bench | CPU s before | CPU s after | After / before | Time points before | Time points after "
+          "| Runs in a signoff run | CPU s before, all runs | CPU s after, all runs |")
+    print("|---|---|---|---|---|---|---|---|---|")
     for bench in benches:
         before = cpu_seconds(args.before / f"{bench}.time")
         after = cpu_seconds(args.after / f"{bench}.time")
+        points = [time_points(folder / f"{bench}.points") for folder in (args.before, args.after)]
         count = runs.get(bench, 0)
         total_before += before * count
         total_after += after * count
-        print(f"| {bench} | {before:.1f} | {after:.1f} | {after / before:.2f} | {count} | {after * count / 60:.1f} |")
+        total_by_points += before * count * (points[1] / points[0] if all(points) else after / before)
+        print(f"| {bench} | {before:.1f} | {after:.1f} | {after / before:.2f} | "
+              f"{points[0] or ''} | {points[1] or ''} | {count} | {before * count:.0f} | {after * count:.0f} |")
     print()
     print(f"total_cpu_min_before = {total_before / 60:.1f}")
     print(f"total_cpu_min_after = {total_after / 60:.1f}")
-    print(f"ratio = {total_after / total_before:.3f}")
-
+    ratio = total_after / total_before
+    print(f"ratio = {total_after / 60:.1f} / {total_before / 60:.1f} = {ratio:.3f}")
+    # time points do not depend on the machine's load; benches without them keep their CPU ratio
+    by_points = total_by_points / total_before
+    print(f"ratio_by_time_points = {total_by_points / 60:.1f} / {total_before / 60:.1f} = {by_points:.3f}")
+    if args.reference:
+        print(f"estimate_cpu_min = {args.reference:g} * {ratio:.3f} = {args.reference * ratio:.1f}")
+        print(f"estimate_cpu_min_by_time_points = {args.reference:g} * {by_points:.3f} = {args.reference * by_points:.1f}")
 
 if __name__ == "__main__":
     main()
