@@ -1,6 +1,6 @@
 * channel and cells for every bench
-* signoff drops the cell includes below and supplies its own view of each
-* cell (schematic or extracted), also through this file.
+* signoff drops the cell includes below, also through this file, and supplies
+* its own view of each listed cell.
 .include ../spice/hall_fe.spice
 .include ../spice/sequencer_cosim.spice
 .include ../bench/hall_plate.spice
