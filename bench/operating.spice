@@ -3,16 +3,7 @@ Hall front end operating point, static phase 0, gain 400: transconductors, commo
 .param vdd=1.8
 
 * no .temp here, because a deck's own .temp overrides the corner temperature
-.include ../spice/hall_fe.spice
-.include ../bench/hall_plate.spice
-.include ../build/xschem/bias.spice
-.include ../build/xschem/plate_drive.spice
-.include ../build/xschem/spin_matrix.spice
-.include ../build/xschem/gm_core.spice
-.include ../build/xschem/chop_fb.spice
-.include ../build/xschem/fold_cascode.spice
-.include ../build/xschem/out_stage.spice
-.include ../build/xschem/rstring.spice
+.include ../bench/channel.spice
 
 * supply, reference and field
 * +49.875 mT cancels the plate's own offset in phase 0, so the outputs sit near
@@ -38,10 +29,10 @@ set num_threads=1
 op
 
 * common modes of both pairs and of the outputs
-let cm1_v = (v(xcore.in1p) + v(xcore.in1n)) / 2
+let cm1_v = (v(xcore.xopen.in1p) + v(xcore.xopen.in1n)) / 2
 let cm2_v = (v(xcore.in2p) + v(xcore.in2n)) / 2
 let vcm_v = (v(outp) + v(outn)) / 2
-let vpcm_v = v(xcore.vpcm)
+let vpcm_v = v(xcore.xopen.vpcm)
 echo "cm1_v = $&cm1_v"
 echo "cm2_v = $&cm2_v"
 echo "vcm_v = $&vcm_v"
@@ -57,7 +48,7 @@ echo "plate_err_pct = $&plate_err_pct"
 * The loop holds Gm1 v1 = Gm2 v2 but for the first stage's finite gain, which
 * adds 400 over the open-loop gain, under 0.2 %.
 dc vfield 49.825 49.925 0.05
-let v1 = v(xcore.in1p)[2] - v(xcore.in1n)[2] - v(xcore.in1p)[0] + v(xcore.in1n)[0]
+let v1 = v(xcore.xopen.in1p)[2] - v(xcore.xopen.in1n)[2] - v(xcore.xopen.in1p)[0] + v(xcore.xopen.in1n)[0]
 let v2 = v(xcore.in2p)[2] - v(xcore.in2n)[2] - v(xcore.in2p)[0] + v(xcore.in2n)[0]
 let gm_ratio_err_pct = (v2 / v1 - 1) * 100
 echo "gm_ratio_err_pct = $&gm_ratio_err_pct"
