@@ -14,9 +14,18 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 include mk/sequencer.mk
 
-.PHONY: all netlists layout png function test pytest signoff clean speed dr1 dr2 dr3 dr4 dr5 dr6
+.PHONY: all netlists layout reduced png function test pytest signoff clean speed dr1 dr2 dr3 dr4 dr5 dr6
 
-all: netlists sequencer layout
+all: netlists sequencer layout reduced
+
+# channel view of each drawn cell: Magic's extraction with small couplings lumped
+# to ground and shorted dummies dropped, which halves the transient benches' time
+reduced: $(LAYOUTS:%=build/reduced/%.spice)
+
+build/reduced/%.spice: build/layout/%.gds build/xschem/%.spice tools/reduce_extraction.py
+	@mkdir -p $(dir $@)
+	$(SIGNOFF) extract signoff/$*.toml $* > build/reduced/$*.log 2>&1 || { cat build/reduced/$*.log; exit 1; }
+	$(PYTHON) tools/reduce_extraction.py build/extracted/$*.spice $@
 
 netlists: $(NETLISTS)
 

@@ -3,11 +3,10 @@ Hall front end linearity bench, nine fields at gain 400 then nine at gain 100
 .param vdd=1.8
 
 * field point lengths
-* Each gain-400 point settles for 8 us before the measurement averages its last
-* 8 chopping periods (2 us). That is 8 loop time constants at tt but only 5.6 at
-* ss_hot (111 kHz). The gain-100 loop is four times faster, so its points are
-* half as long.
-.param point400=10u
+* Each gain-400 point settles for 10 us before the measurement averages its
+* last 8 chopping periods (2 us), 7 loop time constants at 111 kHz (ss_hot). The
+* gain-100 loop is four times faster, so its points are half as long.
+.param point400=12u
 .param point100=5u
 * extra time on the first point for start-up after en rises
 .param lead=5u
