@@ -14,7 +14,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 include mk/sequencer.mk
 
-.PHONY: all netlists layout reduced png function test pytest signoff clean speed dr1 dr2 dr3 dr4 dr5 dr6
+.PHONY: startup-mismatch dr10 crossings all netlists layout reduced png function test pytest signoff clean speed dr1 dr2 dr3 dr4 dr5 dr6
 
 all: netlists sequencer layout reduced
 
@@ -111,3 +111,24 @@ speed: all runs
 	awk -v c=$$cpu -v p=$$points -v s=$$span 'BEGIN { printf "cpu_s_per_simulated_us = %.2f\ntime_points_per_simulated_us = %.0f\n", c / s, p / s }' >> runs/speed.txt; \
 	echo "load_average = $$(cut -d ' ' -f 1 /proc/loadavg) on $$(nproc) cores at the end" >> runs/speed.txt; \
 	cat runs/speed.txt
+
+# start-up from both outputs at the supply with 10 mismatch samples, too long for CI
+startup-mismatch: all runs
+	-git describe --always --dirty > runs/startup_mismatch.txt; \
+	$(SIGNOFF) sim tests/cases/startup_mismatch.toml startup --corner ss_cold,ff_cold --samples 10 \
+		--out build/signoff/startup_mismatch >> runs/startup_mismatch.txt 2>&1; cat runs/startup_mismatch.txt
+
+# linearity at ss_hot at two point lengths (design review DR10)
+dr10: all runs
+	-git describe --always --dirty > runs/dr10.txt; \
+	$(SIM) linearity --corner ss_hot --at point400=12e-6,16e-6 --out build/signoff/dr10 >> runs/dr10.txt 2>&1; cat runs/dr10.txt
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS := ff_hot_low,ss_hot_high,ss_hot_passives_low,ff_cold_passives_high,sf,fs
+
+crossings: all runs
+	-git describe --always --dirty > runs/crossings.txt; \
+	$(SIGNOFF) sim tests/cases/crossings.toml stability startup function gain --corner $(CROSSINGS) \
+		--out build/signoff/crossings >> runs/crossings.txt 2>&1; \
+	$(SIGNOFF) sim tests/cases/crossings.toml offset --samples 0 --corner $(CROSSINGS) \
+		--out build/signoff/crossings_offset >> runs/crossings.txt 2>&1; cat runs/crossings.txt
