@@ -14,7 +14,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 include mk/sequencer.mk
 
-.PHONY: startup-mismatch dr10 crossings all netlists layout reduced png function test pytest signoff clean speed dr1 dr2 dr3 dr4 dr5 dr6
+.PHONY: startup-mismatch dr8 dr10 crossings all netlists layout reduced png function test pytest signoff clean speed dr1 dr2 dr3 dr4 dr5 dr6
 
 all: netlists sequencer layout reduced
 
@@ -132,3 +132,9 @@ crossings: all runs
 		--out build/signoff/crossings >> runs/crossings.txt 2>&1; \
 	$(SIGNOFF) sim tests/cases/crossings.toml offset --samples 0 --corner $(CROSSINGS) \
 		--out build/signoff/crossings_offset >> runs/crossings.txt 2>&1; cat runs/crossings.txt
+
+# common modes, Gm1/Gm2 and plate current in static phase 0 over the supply (design review DR8)
+dr8: all runs
+	-git describe --always --dirty > runs/dr8.txt; \
+	$(SIM) operating --corner tt,ss_hot,ss_cold,ff_cold --at vdd=1.62,1.8,1.98 \
+		--out build/signoff/dr8 >> runs/dr8.txt 2>&1; cat runs/dr8.txt

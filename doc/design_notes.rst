@@ -136,3 +136,113 @@ increase": with 10 significant digits, two time points 0.1 fs apart near 30 us
 printed as the same time. The decks now write their tables with 15 digits
 (``option numdgt=15``), and the measurement still refuses a time column that does
 not increase.
+
+Unchopped cascodes set the residual offset
+------------------------------------------
+
+The first circuit gave a residual offset of -199 to +147 uV (mean +/- 3 sigma of
+10 samples at tt). Both cascode pairs sat outside the two current choppers, so
+their threshold mismatch set a fixed voltage at the node below them, which that
+node's resistance (about 0.1 Mohm at the folding nodes, 0.32 Mohm under the
+PMOS cascodes) turned into a DC current at the first-stage outputs. The fix came
+in two steps, described in the next two notes. The three attempts, each a
+10-sample offset run at tt on the schematics, are:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Attempt
+     - Offset, gain 400 (uV)
+     - Gain 400 at tt
+     - Gain 400 at ss_hot
+   * - first circuit, choppers A and B at the cascode sources (commit dbc3acd)
+     - -199 to +147
+     - 396.9
+     - 368.1
+   * - one output chopper at the first-stage outputs (the topology of commit
+       e30f869, offset run before its resizing)
+     - -14 to +21
+     - 386.9
+     - 367.3
+   * - chopper A between two NMOS cascodes, chopper B at the PMOS cascode
+       sources (commit 30a9681)
+     - -54 to +68
+     - 401.3
+     - 395.5
+
+The gain figures come from the gain bench (chopped, mismatch off); the second
+attempt's are from the review of that change. The offset row is still open; its
+budget by sensitivity is the next step (``make offset-budget``).
+
+An output chopper at a high-impedance node costs loop gain
+----------------------------------------------------------
+
+Moving one chopper to the first-stage outputs put every first-stage device
+ahead of it, and the residual fell to -14 to +21 uV. The chopped gain at gain
+400, however, fell to 386.9 at tt and 367.3 at ss_hot, while the static loop
+gain had risen. At every swap the capacitance of the cascode drains (100 fF at
+tt, 195 fF at ss_hot by .ac) carries the charge C (V(o1a) - V(o1b)) from one
+first-stage output to the other, a resistor of 1/(2 f C) across the Miller node,
+far under the cascodes' megohms. Both choppers are now back at low-impedance
+nodes. Chopper A sits between an inner NMOS cascode, which it chops, and an
+outer one, whose source sees the inner one's output resistance (a few Mohm).
+Chopper B sits at the PMOS cascode sources, which see the L = 8 loads. Three NMOS
+levels and the 0.3 V sink degeneration need about 0.8 V under the first-stage
+outputs at ss_hot, so the output NMOS devices are narrow (24/1.5) and run at
+300 uA a side, which puts the first-stage outputs at 0.92 to 0.97 V and keeps
+the output pole high enough for the common-mode loop.
+
+Cascodes near triode at 105 C
+-----------------------------
+
+At ss_hot the NMOS cascodes kept 11 mV of saturation margin and the first
+stage's gain fell from 786 to 130. The folding-node replica (ncas) now runs at
+the cascodes' current density on 58 string units, the sinks and cascodes are
+wider (0.1 V of vdsat), and the PMOS loads and cascodes are long. The static
+closed-loop gain at ss_hot rose from 378.3 to 398.6 and the chopped gain to
+395.5 (gain and stability benches, schematic).
+
+Plate current off by -2 to +5 %
+-------------------------------
+
+The plate current was 40 times the reference current within -3.7 to +2.5 % over
+the corners (operating point in phase 0, schematic). Two causes were found. The
+output mirror's devices were 40 um wide against a 4 um reference, which the kit
+models in different size bins; the output devices are now 4 um fingers (nf =
+10). The NMOS mirror from iref had L = 1 and drain voltages 0.2 to 0.4 V apart,
+which followed the supply. The iref diode and its copies are now L = 4, and both
+the diode and the plate drive's copy have an lvt cascode on ncas, so they share
+one drain voltage. The operating bench gives -0.42 to +0.61 % at the four
+corners (row ``plate_current``).
+
+Common-mode feedback off by 20 to 60 mV
+---------------------------------------
+
+With the wider first stage, GM2's input common mode (the string centre) sat 20
+to 45 mV under GM1's (vpcm), and on the extracted core 26 to 61 mV. The
+centre trim had railed at zero current, and the v-to-i amplifier that sets the
+level shift had 0.17 V on its output device. The follower is now wide, so the
+pair keeps 0.3 V, the fixed current into the sink replica is raised so the
+trim works mid-range, and the trim device is twice as wide. The operating bench
+gives GM2's common mode 7 to 12 mV over GM1's at the four corners.
+
+A stronger trim bent the common-mode loop
+-----------------------------------------
+
+Longer devices in the centre trim (for more DC gain) brought a phase lead of
+about 180 degrees between 100 Hz and 10 kHz into the broken common-mode loop,
+so the stability bench could not define a margin. With the trim's gate
+grounded the loop was clean (80 degrees), so the trim was the cause. The trim
+keeps its short devices and only its range and centre changed.
+
+The extracted string doubled the bench time
+-------------------------------------------
+
+The supply bench took 223 CPU seconds with the extracted rstring and gm_core
+against 116 with the schematics. The string's extraction holds 963 capacitors
+(735 of them couplings between unit nodes) and 85 shorted dummy resistors. The
+channel now simulates a reduced view (``make reduced``, tools/reduce_extraction.py):
+couplings under 10 fF go to ground at both ends, so no net loses capacitance,
+larger ones stay, and shorted dummies are dropped. The same bench then took 134
+CPU seconds and gave the same supply current to 0.01 %.

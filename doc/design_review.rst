@@ -93,9 +93,9 @@ Findings of the first review
        of the plate's two bias terminals, which is GM1's input common mode.
        The half sinks carry vpcm over a replica of RF, so the outputs land
        near the plate's high terminal.
-     - The noise and stability benches check the closed-loop gain of each
-       range at every corner. The planned operating-point print of GM1's and
-       GM2's input common modes at 1.62, 1.8 and 1.98 V is not built yet.
+     - The operating bench prints GM1's and GM2's input common modes, the
+       output common mode and Gm1/Gm2 in static phase 0 at every corner;
+       ``make dr8`` runs it at 1.62, 1.8 and 1.98 V (``runs/dr8.txt``).
    * - DR9
      - In a static phase nothing cancels the plate's 2 mV, so the noise and
        stability benches sit at twice full scale.
@@ -107,10 +107,9 @@ Findings of the first review
      - 4.4 us a point is 3 loop time constants at gain 400 at ss_hot, which
        leaves about 2 % of full scale on the first point.
      - minor
-     - At least 7 loop time constants a point. The bench now gives 8 us a
-       point at gain 400, which is 8 time constants at tt but 5.6 at ss_hot,
-       so the rule is not yet met and is listed as open.
-     - Linearity at ss_hot at two run lengths. Not yet run.
+     - At least 7 loop time constants a point: the gain-400 points settle for
+       10 us, 7 time constants at 111 kHz (ss_hot).
+     - ``make dr10``: linearity at ss_hot with 12 and 16 us points.
 
 Cases of the second review
 --------------------------
@@ -151,6 +150,119 @@ Cases of the second review
        with the feedback taps of the range under test.
      - The noise and stability benches print the low-frequency closed-loop
        gain of each range, held by project rows.
+
+Findings of the review of the first circuit
+-------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV1
+     - Residual offset -199 to +147 uV at tt (10 samples), 4 to 7 times the
+       row, from the unchopped cascodes.
+     - serious
+     - Chopper A between an inner NMOS cascode (chopped) and an outer one whose
+       source sees megohms; chopper B at the PMOS cascode sources over L = 8
+       loads. The row is still open at -54 to +68 uV at tt.
+     - The offset rows at every corner (``signoff run``); ``make
+       offset-budget`` records the budget by sensitivity.
+   * - RV2
+     - 0.1 Mohm at the folding nodes and 0.32 Mohm under the PMOS cascodes,
+       with 10 um2 lvt cascodes.
+     - serious
+     - No unchopped cascode sits over the folding node any more; the outer
+       NMOS cascodes see the inner ones' output resistance and the PMOS
+       cascodes (200 um2) see the long loads.
+     - ``make offset-budget`` (cascode lines).
+   * - RV3
+     - Gain 368.1 at ss_hot: the cascodes near triode at 105 C and a loop gain
+       of 17.
+     - serious
+     - Headroom for the three NMOS levels (first-stage outputs near 0.95 V),
+       wider sinks and cascodes, long loads.
+     - gain_g400, function, noise_range_g400 and stability_range_g400 at
+       ss_hot: 395.5 (gain bench, schematic), 398.6 static.
+   * - RV4
+     - The stability bench kept a hand copy of hall_core.
+     - serious
+     - hall_core is hall_core_open with its loops closed, in the product
+       netlist, and the bench instantiates hall_core_open.
+     - The stability rows; ``runs/rv4.txt`` shows equal figures before and
+       after the move.
+   * - RV5
+     - Plate current -2.8 % (ss_hot) to +4.3 % (ff_cold).
+     - minor
+     - Unit-finger output mirror and a long, cascoded NMOS reference mirror
+       (design notes, Plate current off by -2 to +5 %).
+     - Row ``plate_current`` (operating bench) at every corner.
+   * - RV6
+     - Output common mode 0.729 V at ss_hot.
+     - minor
+     - The v-to-i follower's headroom and the centred trim.
+     - The vcm row at every corner.
+   * - RV7
+     - CI took 31 minutes on 8 cores before any layout.
+     - minor
+     - Transient benches at 1 ns maximum step with KLU and xtrtol 7 (0.64 of
+       the CPU time), and the drawn cells simulated from a reduced extraction.
+     - ``make speed``; ``runs/speed_check.txt``; the CI time in the README.
+
+Review of the output-chopper change
+-----------------------------------
+
+The change that moved one chopper to the first-stage outputs was read against
+the specification by a reviewer with no part in it, who ran the project's
+benches on copies. Its faults and their answers:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RC1
+     - The swapped drain capacitance of the cascodes (100 fF at tt, 195 fF at
+       ss_hot) acts as 1/(2 f C) across the Miller node: gain 386.9 at tt and
+       367.3 at ss_hot.
+     - serious
+     - Both choppers back at low-impedance nodes, between two NMOS cascodes
+       and at the PMOS cascode sources.
+     - Gain bench at tt and ss_hot: 401.3 and 395.5 (schematic).
+   * - RC2
+     - The doubled common-mode sinks brought the common-mode loop close to
+       oscillation at ff, 105 C, 1.62 V (35 degrees before the change).
+     - serious
+     - Not fixed: at that crossing the common-mode margin is still undefined
+       in the stability bench (the phase falls past -180 degrees near 1 MHz
+       with the loop gain near 100). Listed as open.
+     - ``make crossings`` (stability at ff_hot_low).
+   * - RC3
+     - The output chopper's transmission gates were nearly off at ss_cold.
+     - serious
+     - Gone with RC1's fix: chopper A's NMOS switches sit near 0.7 V and
+       chopper B's PMOS switches near 1.3 V.
+     - The offset and function benches at ss_cold.
+   * - RC4
+     - Plan figures for the folding nodes and margins were off.
+     - minor
+     - The design notes give the simulated figures.
+     - The operating bench prints the operating point.
+   * - RC5
+     - A chopped offset leaks into the residual at about 1.5e-3 at gain 100
+       (8 mV in series with GM1 moved it by 12 uV), before and after the
+       change.
+     - minor
+     - Not fixed yet; it enters the offset budget.
+     - ``make offset-budget`` (GM1 and GM2 input pairs).
 
 Recorded runs
 -------------
