@@ -264,6 +264,55 @@ benches on copies. Its faults and their answers:
      - Not fixed yet; it enters the offset budget.
      - ``make offset-budget`` (GM1 and GM2 input pairs).
 
+Review of the nested-cascode change
+-----------------------------------
+
+The change that put chopper A between two NMOS cascodes and chopper B at the
+PMOS cascode sources was read by another reviewer with no part in it, who ran
+the project's benches on copies, including knock-out runs that turned the
+mismatch of one group off in one 10-sample seed. Its faults and their answers:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RC6
+     - The PMOS cascodes' sources see about 0.27 Mohm, not megohms, because the
+       L = 8 loads keep only 86 mV over vdsat at tt and 58 mV at ss_cold. A
+       3 mV shift on one cascode moves the residual by 15.9 uV per mV at tt,
+       about 17 uV sigma of the measured 20 uV; in one seed the cascodes carry
+       21 of 33 uV.
+     - serious
+     - Not fixed yet: degenerated loads with more headroom, or better-matched
+       cascodes, so that the cascode's source sees at least 1.5 Mohm. The
+       offset rows stay open.
+     - The cascode's sensitivity under 3 uV per mV at tt, ss_cold and ss_hot
+       (``make offset-budget``), then the 10-sample offset rows.
+   * - RC7
+     - The centre trim's input device is 0.12 V into triode at ff, 105 C,
+       1.62 V (and 0.07 V at ss, -40 C, low resistors), so the centre sits
+       about 30 mV over vpcm there, and the common-mode margin at ff, 105 C,
+       1.62 V cannot be judged (the broken loop's phase rises past -180 degrees
+       near 1 MHz).
+     - serious
+     - Not fixed yet: headroom for the trim's input (an NMOS-input integrator
+       or a level-shifted output). Listed as open with RC2.
+     - ``make crossings``: stability and the operating bench at the
+       crossings; the common-mode margin at ff_hot_low.
+
+The same review found sound: the chopped-offset leak (-1.2 uV per mV at GM1's
+input, about 1.7 uV sigma a pair), chopper A's and B's injection (about 2.6 and
+under 1 uV sigma), the NMOS cascodes (2.9 uV in the knock-out seed), noise at
+ss_hot (27.8 nV/rtHz), the differential margins at ff, 105 C, 1.62 V (86.5 and
+75.7 degrees) and the headroom of every device at 1.62 V, with the thinnest
+margins at ss_hot (26 mV on the common-mode sinks, 35 mV on the inner NMOS
+cascodes).
+
 Recorded runs
 -------------
 

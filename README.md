@@ -28,13 +28,13 @@ drives 10 pF per side near 0.8 V of common mode.
 | Block | File | Function |
 |---|---|---|
 | bias | xschem/bias.sch | reference mirrors, cascode gates, vpcm from the plate's bias terminals, level-shift current |
-| plate_drive | xschem/plate_drive.sch | 0.4 mA cascoded PMOS mirror |
+| plate_drive | xschem/plate_drive.sch | 0.4 mA cascoded PMOS mirror, 40 times iref |
 | spin_matrix | xschem/spin_matrix.sch | bias, sense and slot-0 short switches with their drivers |
-| gm_core | xschem/gm_core.sch | GM1 and GM2, source-degenerated PMOS pairs, one tail each |
+| gm_core | xschem/gm_core.sch, layout/gm_core.tcl | GM1 and GM2, source-degenerated PMOS pairs, one tail each; drawn common-centroid |
 | chop_fb | xschem/chop_fb.sch | GM2's input chopper and range selection |
-| fold_cascode | xschem/fold_cascode.sch | folded cascode with current choppers A and B |
+| fold_cascode | xschem/fold_cascode.sch | folded cascode: chopper A between an inner and an outer NMOS cascode, chopper B at the PMOS cascode sources |
 | out_stage | xschem/out_stage.sch | class-A outputs, Miller compensation, common-mode feedback |
-| rstring | xschem/rstring.sch | RF/RG string of 1 kohm units, half sinks swapped on chop_out |
+| rstring | xschem/rstring.sch, layout/rstring.tcl | RF/RG string of 1 kohm units, half sinks swapped on chop_out; drawn common-centroid |
 | sequencer | rtl/sequencer.sv | spinning and chopping phases from the 64 MHz clock |
 | top level | spice/hall_fe.spice | `hall_core_open` (analog, both loops open), `hall_core` (the same with its loops closed) and `hall_fe` (with the sequencer's co-simulation view) |
 
@@ -52,51 +52,34 @@ drives 10 pF per side near 0.8 V of common mode.
 
 ## Results
 
-The first cut meets its rows at the typical corner. Rows still open are listed,
-with their figures, in `signoff/pending`.
+RESULTS_TABLE
 
-| Row | Limit | tt | Worst corner | Status |
-|---|---|---|---|---|
-| Field read back at +/-10 mT, gain 400 | 9 to 11 mT | 9.94 | 8.94 (ss_hot) | met at tt, open at ss_hot |
-| Output common mode (project row) | 0.75 to 0.85 V | 0.784 | 0.729 (ss_hot) | met at tt, open at ss_hot |
-| Gain, gain 400 | 392 to 408 | 396.9 | 368.1 (ss_hot) | met at tt, open at ss_hot |
-| Gain, gain 100 | 98 to 102 | 100.4 | 98.9 (ss_hot) | met |
-| Residual offset, mean +/- 3 sigma of 10 samples, gain 400 | +/-40 uV | -199 to +147 | -292 to +254 (ss_hot) | open |
-| Residual offset, mean +/- 3 sigma of 10 samples, gain 100 | +/-40 uV | -199 to +143 | -309 to +266 (ss_hot) | open |
-| Bandwidth, gain 400 | at least 100 kHz | 147 | 111 (ss_hot) | met |
-| Bandwidth, gain 100 | at least 400 kHz | 674 | 470 (ss_hot) | met |
-| Nonlinearity, gain 400 | at most 0.5 %FS | 0.012 | 0.078 (ss_hot) | met |
-| Nonlinearity, gain 100 | at most 0.5 %FS | 0.0012 | 0.020 (ss_hot) | met |
-| Input noise at 4 MHz, gain 400 (estimate from .noise, unchopped, one phase) | at most 30 nV/rtHz | 23.7 | 28.5 (ss_hot) | met |
-| Input noise at 4 MHz, gain 100 (estimate from .noise, unchopped, one phase) | at most 30 nV/rtHz | 23.7 | 28.5 (ss_hot) | met |
-| Supply current | at most 2.2 mA | 1.22 | (tt only) | met |
-| Phase margin, gain 400 | at least 60 deg | 87.8 | 87.1 (ff_cold) | met |
-| Phase margin, gain 100 | at least 60 deg | 79.3 | 78.1 (ff_cold) | met |
-| Phase margin, common mode | at least 60 deg | 86.5 | 82.6 (ss_hot) | met |
-| Start-up, from 0 V and from both outputs at the supply | at most 25 us | 4.3 | 5.9 (ss_hot) | met |
-| Output ripple, stretch | at most 150 mV pp | 22 to 136 | 250 (ff_cold, one sample) | stretch, missed |
-| Sequencer reset test | no unknown output | 0 | | met |
+The figures come from `signoff run signoff/hall_fe.toml` at RESULTS_COMMIT, at the four
+sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, high resistors and
+capacitors), ss_cold (1.62 V, -40 C, high) and ff_cold (1.98 V, -40 C, low).
+gm_core and rstring are simulated from their drawn layouts (extracted,
+capacitance only, in the reduced view described below); every other cell is
+its schematic with junction areas and estimated wire loads. The model,
+logic-bench and flow rows have no bench yet. Rows still open are listed, with
+their figures, in `signoff/pending`.
 
-The figures come from `signoff run signoff/hall_fe.toml` at commit dbc3acd,
-schematic view (the xschem netlists with junction areas and estimated wire
-loads), at the four sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C,
-high resistors and capacitors), ss_cold (1.62 V, -40 C, high) and ff_cold
-(1.98 V, -40 C, low). The model, logic-bench and flow rows have no bench yet.
-The planted fault (GM2's chopper phases swapped) fails the typical function row,
-as it must. On a clean clone with 8 cores and nothing else running, the whole
-of `.ci/run` took 31 minutes of wall time and 199 CPU minutes, just over the
-30 minutes aimed at. The four linearity runs (140 us each) end last.
+The first stage keeps two current choppers at low-impedance nodes. Chopper A
+sits between an inner NMOS cascode, which it chops, and an outer one, whose
+source sees the inner cascode's output resistance of a few megohm, and chopper
+B sits at the PMOS cascode sources over long loads, so no unchopped cascode
+sits over a low-resistance node. The design notes (Design notes, sections from
+Unchopped cascodes set the residual offset on) give the steps and the three
+recorded attempts at the offset row, which is still open.
 
-Before this change the function bench at tt took about 6.1 CPU seconds per
-simulated microsecond on an idle machine (the earlier record of `make speed`)
-and 3,800 time points, most of them after the edges of the 64 MHz clock and of
-the switch drivers. The transient benches now run with a 1 ns maximum step, KLU
-and `set xtrtol=7` (the XSPICE devices otherwise force trtol to 1), which takes
-the function bench to 2,474 time points per simulated microsecond (`make
-speed`, runs/speed.txt) and moves no figure at tt by more than 1.8% of its
-limit window. From the tt runs of every bench, a whole sign-off run is
-estimated at 0.64 to 0.65 of its CPU time before, about 125 to 130 CPU
-minutes (runs/speed_check.txt, an estimate, not a timed run).
+The transient benches run with a 1 ns maximum step, KLU and `set xtrtol=7` (the
+XSPICE devices otherwise force trtol to 1), which cut the function bench from
+3,800 to 2,474 time points per simulated microsecond (`make speed`,
+runs/speed.txt) and moved no figure at tt by more than 1.8% of its limit window
+(runs/speed_check.txt). The drawn cells are simulated from a reduced view of
+Magic's extraction (`make reduced`, tools/reduce_extraction.py): coupling
+capacitors under 10 fF go to ground at both ends and shorted dummies are
+dropped, which took the supply bench from 223 to 134 CPU seconds (116 with the
+schematics) at the same supply current. CI_TIME
 
 The stability bench breaks the loops of `hall_core_open`, the netlist from
 which `hall_core` is made by joining GM2's inputs to chop_fb's outputs and the
@@ -122,8 +105,14 @@ build and the layouts of gm_core and rstring, which Magic draws from
 layout`). `make png` renews their pictures in `doc/`. The floorplans and their
 results are described in the document Layout of gm_core and rstring.
 
-The design-review runs are `make dr1` to `make dr6`, and `make speed`
-records the simulator's speed. Each writes its record under `runs/`.
+The design-review runs are `make dr1` to `make dr6`, `make dr8` (common
+modes, Gm1/Gm2 and plate current over the supply) and `make dr10` (linearity at
+two point lengths). `make offset-budget` records the offset budget by
+sensitivity, `make startup-mismatch` the start-up from both outputs at the
+supply with 10 mismatch samples at ss_cold and ff_cold, `make crossings` each
+block's shortest bench at the crossings of the ranges, and `make speed` the
+simulator's speed. These runs are too long for CI; each writes its record under
+`runs/`, failures included.
 
 ## Sign-off
 
