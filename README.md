@@ -66,8 +66,9 @@ their figures, in `signoff/pending`.
 The first stage keeps two current choppers at low-impedance nodes. Chopper A
 sits between an inner NMOS cascode, which it chops, and an outer one, whose
 source sees the inner cascode's output resistance of a few megohm, and chopper
-B sits at the PMOS cascode sources over long loads, so no unchopped cascode
-sits over a low-resistance node. The design notes (Design notes, sections from
+B sits at the PMOS cascode sources over long loads. Those sources still see
+only about 0.27 Mohm, which sets most of the remaining offset (design review,
+RC6). The design notes (Design notes, sections from
 Unchopped cascodes set the residual offset on) give the steps and the three
 recorded attempts at the offset row, which is still open.
 
