@@ -23,7 +23,11 @@ def copy_project(folder):
             shutil.copy2(source, target)
 
 
-def simulate(patch, bench, corner, samples, log):
+class RunFailed(RuntimeError):
+    pass
+
+
+def simulate(patch, bench, corner, samples, log, schematic=False):
     with tempfile.TemporaryDirectory(prefix="hall_variant_") as tmp:
         folder = Path(tmp) / "main"
         copy_project(folder)
@@ -33,10 +37,12 @@ def simulate(patch, bench, corner, samples, log):
         command = ["signoff", "sim", "signoff/hall_fe.toml", bench, "--corner", corner]
         if samples is not None:
             command += ["--samples", str(samples)]
+        if schematic:
+            command.append("--schematic")
         run = subprocess.run(command, cwd=folder, capture_output=True, text=True)
         log.write(f"$ {' '.join(command)}{' (patched with ' + patch + ')' if patch else ''}\n{run.stdout}{run.stderr}\n")
         if run.returncode:
-            raise SystemExit(f"{bench} at {corner} failed{' with ' + patch if patch else ''}; see the log")
+            raise RunFailed(f"{bench} at {corner} failed{' with ' + patch if patch else ''}; see the log")
     return figures(run.stdout, bench, corner)
 
 
@@ -54,6 +60,7 @@ def main():
     parser.add_argument("--bench", required=True)
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--samples", type=int)
+    parser.add_argument("--schematic", action="store_true", help="simulate the schematics of the drawn cells too")
     parser.add_argument("--patch", help="test patch for the variant; without it only the base is run")
     parser.add_argument("--figure", action="append", default=[], help="figure to compare (repeatable)")
     parser.add_argument("--limit", type=float, help="largest allowed change of each compared figure")
@@ -61,14 +68,18 @@ def main():
     args = parser.parse_args()
 
     with open(args.log, "w") as log:
-        base = simulate(None, args.bench, args.corner, args.samples, log)
+        try:
+            base = simulate(None, args.bench, args.corner, args.samples, log, args.schematic)
+            variant = args.patch and simulate(args.patch, args.bench, args.corner, args.samples, log, args.schematic)
+        except RunFailed as error:
+            raise SystemExit(str(error))
         commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
-        lines = [f"bench {args.bench}, corner {args.corner}, samples {args.samples}, schematic view, at {commit or 'an unknown commit'}"]
+        view = "schematic view" if args.schematic else "extracted view of the drawn cells, schematic view of the rest"
+        lines = [f"bench {args.bench}, corner {args.corner}, samples {args.samples}, {view}, at {commit or 'an unknown commit'}"]
         if not args.patch:
             lines += [f"{name} = {value:.6g}" for name, value in base.items()]
             verdict = 0
         else:
-            variant = simulate(args.patch, args.bench, args.corner, args.samples, log)
             verdict = 0
             for name in args.figure:
                 if name not in base or name not in variant:
