@@ -14,7 +14,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 include mk/sequencer.mk
 
-.PHONY: all netlists layout png function test pytest signoff clean speed dr1 dr2 dr3 dr4 dr5 dr6
+.PHONY: all netlists layout png function test pytest signoff clean speed dr1 dr2 dr3 dr4 dr5 dr6 budget-patches offset-budget
 
 all: netlists sequencer layout
 
@@ -96,3 +96,12 @@ speed: all runs
 	echo "function bench at tt: $$cpu CPU seconds for $$span us simulated" > runs/speed.txt; \
 	awk -v c=$$cpu -v s=$$span 'BEGIN { printf "cpu_s_per_simulated_us = %.2f\n", c / s }' >> runs/speed.txt; \
 	cat runs/speed.txt
+
+# offset budget: one offset run at tt a matched group, on the schematics of every cell
+# MEASURED="g400_uv=MEAN,THREE_SIGMA g100_uv=MEAN,THREE_SIGMA" skips the 10-sample mismatch run
+budget-patches:
+	$(PYTHON) tools/budget_cases.py
+
+offset-budget: all runs budget-patches
+	$(PYTHON) tools/offset_budget.py --jobs 3 --record runs/offset_budget.txt --log runs/offset_budget.log \
+		$(foreach figure,$(MEASURED),--measured $(figure))
