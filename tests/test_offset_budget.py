@@ -122,8 +122,11 @@ def test_failed_base_fails_every_group():
 
 def test_missing_measured_spread_is_a_failure():
     line = offset_budget.Line("a", "A", "cell M1", spread(), {"g400_uv": 5.0, "g100_uv": 5.0})
-    text, _ = offset_budget.record([line], BASE, "", None, {"head": "abc", "describe": "abc"})
-    assert "measured: FAILED" in text
+    measured, reason = offset_budget.read_measured(None, "exit 2")
+    text, _ = offset_budget.record([line], BASE, "", measured, {"head": "abc", "describe": "abc"}, reason)
+    assert measured is None and "measured: FAILED (the mismatch run failed, exit 2)" in text
+    measured, reason = offset_budget.read_measured(MISMATCH_RUN.replace("row offset_g100,", "row other,"), "exit 1")
+    assert measured is None and "unread" in reason
 
 
 MISMATCH_RUN = """offset tt mismatch: g400_uv=-22.577..33.715(sigma 20.3), g100_uv=-27.916..32.837(sigma 21.7)
@@ -143,6 +146,8 @@ def test_measured_spread_from_the_rows():
 def test_measured_spread_needs_its_row_and_every_sample():
     with pytest.raises(ValueError, match="no row"):
         offset_budget.measured_spread(MISMATCH_RUN.replace("row offset_g100,", "row other,"), "g100_uv")
+    with pytest.raises(ValueError, match="no row"):
+        offset_budget.measured_spread(MISMATCH_RUN.replace("row offset_g400, missed", "row offset_g400, failed"), "g400_uv")
     with pytest.raises(ValueError, match="9 samples"):
         offset_budget.measured_spread(MISMATCH_RUN.replace("3sigma of 10", "3sigma of 9"), "g400_uv")
 

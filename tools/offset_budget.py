@@ -263,7 +263,8 @@ def root_sum(values):
 def measured_spread(text, name, samples=SAMPLES):
     """Mean and 3 sigma of a figure as signoff sim prints them for its row, with the range of the samples."""
     row = ROWS[name]
-    bounds = re.search(rf"^row {row}, .*?3sigma of (\d+) samples; 2 values from ([-+0-9.eE]+) to ([-+0-9.eE]+)", text, re.M)
+    bounds = re.search(rf"^row {row}, (?:met|missed) on the schematic: .*?3sigma of (\d+) samples; "
+                       rf"2 values from ([-+0-9.eE]+) to ([-+0-9.eE]+)", text, re.M)
     extent = re.search(rf"^offset tt mismatch:.*?\b{name}=([-+0-9.eE]+)\.\.([-+0-9.eE]+)", text, re.M)
     if not bounds or not extent:
         raise ValueError(f"no row {row} or no mismatch summary of {name} in the output")
@@ -294,10 +295,26 @@ def run_measured(log_lock, log):
     with log_lock:
         log.write(f"$ {' '.join(command)}\n{run.stdout}{run.stderr}\n")
         log.flush()
-    return run.stdout if run.returncode == 0 else None, f"exit {run.returncode}"
+    # signoff sim exits 1 for a missed row as well, so only the rows' own lines tell a finished run
+    return (run.stdout if run.returncode in (0, 1) else None), f"exit {run.returncode}"
 
 
-def record(lines, base, base_error, measured, commit):
+def read_measured(output, reason):
+    """The measured spread of both figures, or None and the reason."""
+    if output is None:
+        return None, f"the mismatch run failed, {reason}"
+    measured = {}
+    for name in FIGURES:
+        try:
+            mean, spread3, (low, high) = measured_spread(output, name)
+        except ValueError as error:
+            return None, f"the mismatch run's output is unread: {error}"
+        measured[name] = (mean, spread3, f"samples from {low:+.1f} to {high:+.1f} uV, "
+                                         f"{SAMPLES} samples at tt, schematic view, {MEASURED_OUT}")
+    return measured, ""
+
+
+def record(lines, base, base_error, measured, commit, measured_error=""):
     text = [
         "Offset budget by sensitivity",
         f"commit {commit['head']} ({commit['describe']})",
@@ -347,7 +364,7 @@ def record(lines, base, base_error, measured, commit):
 
     text.append("")
     if measured is None:
-        text.append(f"measured: FAILED ({SAMPLES} samples were not read)")
+        text.append(f"measured: FAILED ({measured_error or 'no figures'})")
     else:
         for name, (mean, spread3, source) in measured.items():
             text.append(f"measured {name}: mean {mean:+.1f} uV, 3 sigma {spread3:.1f} uV "
@@ -382,6 +399,7 @@ def main():
                         help="NAME=MEAN,THREE_SIGMA in uV, in place of the mismatch run (repeatable)")
     args = parser.parse_args()
 
+    measured, measured_error = parse_measured(args.measured) if args.measured else (None, "")
     try:
         kit = Kit(kit_folder())
         every = budget_cases.cases()
@@ -413,25 +431,11 @@ def main():
             if line.key in jobs:
                 line.figures, error = jobs[line.key].result()
                 line.error = line.error or error
-        if args.measured:
-            measured = parse_measured(args.measured)
-        else:
-            output, reason = measured_job.result()
-            measured = None
-            if output is not None:
-                try:
-                    measured = {}
-                    for name in FIGURES:
-                        mean, spread3, (low, high) = measured_spread(output, name)
-                        measured[name] = (mean, spread3, f"samples from {low:+.1f} to {high:+.1f} uV, "
-                                                         f"{SAMPLES} samples at tt, schematic view, {MEASURED_OUT}")
-                except ValueError as error:
-                    print(f"offset budget: mismatch run unread: {error}", file=sys.stderr)
-            else:
-                print(f"offset budget: mismatch run failed ({reason})", file=sys.stderr)
+        if measured_job:
+            measured, measured_error = read_measured(*measured_job.result())
 
-    text, failed = record(lines, base, base_error, measured, {"head": git("rev-parse", "--short", "HEAD"),
-                                                              "describe": git("describe", "--always", "--dirty")})
+    commit = {"head": git("rev-parse", "--short", "HEAD"), "describe": git("describe", "--always", "--dirty")}
+    text, failed = record(lines, base, base_error, measured, commit, measured_error)
     args.record.write_text(text)
     print(text, end="")
     return 1 if failed or base_error or measured is None else 0
