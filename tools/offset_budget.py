@@ -337,8 +337,9 @@ def record(lines, base, base_error, measured, commit, measured_error=""):
         where = line.shifted
         if line.error or base_error:
             reason = line.error or "no base run"
-            shift = f"{line.spread.shift:.3g} {line.spread.unit}" if line.spread else "-"
-            text.append(f"{line.group:<38} {where:<26} {shift:>9} {'-':>9} FAILED ({reason})")
+            shift, sigma = ((f"{line.spread.shift:.3g} {line.spread.unit}", f"{line.spread.group_sigma:.3g} {line.spread.unit}")
+                            if line.spread else ("-", "-"))
+            text.append(f"{line.group:<38} {where:<26} {shift:>9} {sigma:>9} FAILED ({reason})")
             continue
         sensitivity = [line.sensitivity(base, name) for name in FIGURES]
         contribution = [line.contribution(base, name) for name in FIGURES]
@@ -399,7 +400,7 @@ def main():
                         help="NAME=MEAN,THREE_SIGMA in uV, in place of the mismatch run (repeatable)")
     args = parser.parse_args()
 
-    measured, measured_error = parse_measured(args.measured) if args.measured else (None, "")
+    measured, measured_error = (parse_measured(args.measured), "") if args.measured else (None, "")
     try:
         kit = Kit(kit_folder())
         every = budget_cases.cases()
