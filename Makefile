@@ -14,7 +14,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 include mk/sequencer.mk
 
-.PHONY: startup-mismatch dr8 dr10 crossings all netlists layout reduced png function test pytest signoff clean speed dr1 dr2 dr3 dr4 dr5 dr6
+.PHONY: startup-mismatch dr8 dr10 crossings all netlists layout reduced png function test pytest signoff clean speed dr1 dr2 dr3 dr4 dr5 dr6 budget-patches offset-budget
 
 all: netlists sequencer layout reduced
 
@@ -138,3 +138,11 @@ dr8: all runs
 	-git describe --always --dirty > runs/dr8.txt; \
 	$(SIM) operating --corner tt,ss_hot,ss_cold,ff_cold --at vdd=1.62,1.8,1.98 \
 		--out build/signoff/dr8 >> runs/dr8.txt 2>&1; cat runs/dr8.txt
+# offset budget: one offset run at tt a matched group, on the schematics of every cell
+# MEASURED="g400_uv=MEAN,THREE_SIGMA g100_uv=MEAN,THREE_SIGMA" skips the 10-sample mismatch run
+budget-patches:
+	$(PYTHON) tools/budget_cases.py
+
+offset-budget: all runs budget-patches
+	$(PYTHON) tools/offset_budget.py --jobs 3 --record runs/offset_budget.txt --log runs/offset_budget.log \
+		$(foreach figure,$(MEASURED),--measured $(figure))
