@@ -3,10 +3,11 @@ Hall front end linearity bench, nine fields at gain 400 then nine at gain 100
 .param vdd=1.8
 
 * field point lengths
-* Each gain-400 point settles for 10 us before the measurement averages its
-* last 8 chopping periods (2 us), 7 loop time constants at 111 kHz (ss_hot). The
-* gain-100 loop is four times faster, so its points are half as long.
-.param point400=12u
+* Each gain-400 point settles for 8 us before the measurement averages its last
+* 8 chopping periods (2 us). That is 7.4 loop time constants at tt (147 kHz) but
+* 5.3 at ss_hot (105 kHz); longer points do not fit the CI time. The gain-100
+* loop is four times faster, so its points are half as long.
+.param point400=10u
 .param point100=5u
 * extra time on the first point for start-up after en rises
 .param lead=5u

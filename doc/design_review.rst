@@ -107,9 +107,11 @@ Findings of the first review
      - 4.4 us a point is 3 loop time constants at gain 400 at ss_hot, which
        leaves about 2 % of full scale on the first point.
      - minor
-     - At least 7 loop time constants a point: the gain-400 points settle for
-       10 us, 7 time constants at 111 kHz (ss_hot).
-     - ``make dr10``: linearity at ss_hot with 12 and 16 us points.
+     - At least 7 loop time constants a point. The gain-400 points settle for
+       8 us, 7.4 time constants at tt but 5.3 at ss_hot (105 kHz), because
+       longer points do not fit the CI time; the rule is listed as open.
+     - ``make dr10``: linearity at ss_hot with 10 and 16 us points (not run
+       yet).
 
 Cases of the second review
 --------------------------

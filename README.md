@@ -52,10 +52,37 @@ drives 10 pF per side near 0.8 V of common mode.
 
 ## Results
 
-RESULTS_TABLE
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | View, run | Status |
+|---|---|---|---|---|---|---|---|
+| Field read back at +/-10 mT, gain 400 | 9 to 11 mT | 10.21 | 10.06 | 10.18 | 10.18 | extracted core, A | met |
+| Output common mode (project row) | 0.75 to 0.85 V | 0.818 | 0.805 | 0.792 | 0.812 | extracted core, A | met |
+| Gain, gain 400 | 392 to 408 | 401.3 | 395.5 | 401.0 | 401.7 | schematic, B | met |
+| Gain, gain 100 | 98 to 102 | 100.7 | 100.7 | 100.7 | 100.5 | schematic, B | met |
+| Residual offset, mean +/- 3 sigma of 10 samples, gain 400 | +/-40 uV | -54 to +68 | | | | schematic, C | open |
+| Residual offset, mean +/- 3 sigma of 10 samples, gain 100 | +/-40 uV | -59 to +71 | | | | schematic, C | open |
+| Bandwidth, gain 400 | at least 100 kHz | 147 | 105 | 147 | 197 | extracted core, E | met |
+| Bandwidth, gain 100 | at least 400 kHz | 692 | 474 | 658 | 951 | extracted core, E | met |
+| Input noise at 4 MHz, gain 400 (estimate from .noise, unchopped, one phase) | at most 30 nV/rtHz | 23.5 | 28.6 | 19.4 | 19.3 | schematic, D | met |
+| Input noise at 4 MHz, gain 100 (estimate from .noise, unchopped, one phase) | at most 30 nV/rtHz | 23.5 | 28.6 | 19.4 | 19.3 | schematic, D | met |
+| Supply current | at most 2.2 mA | 1.51 | | | | extracted core, F | met |
+| Phase margin, gain 400 | at least 60 deg | 86.9 | 87.4 | 87.6 | 86.6 | extracted core, F | met |
+| Phase margin, gain 100 | at least 60 deg | 77.5 | 78.7 | 80.0 | 76.6 | extracted core, F | met |
+| Phase margin, common mode | at least 60 deg | 90.3 | 88.5 | 113.7 | 102.9 | extracted core, F | met |
+| Plate current against 40 x iref (project row) | +/-1 % | +0.26 | +0.61 | +0.32 | -0.42 | extracted core, F | met |
+| Start-up, from 0 V and from both outputs at the supply | at most 25 us | SU | | | | extracted core, E | SUSTAT |
+| Nonlinearity, gain 400 and gain 100 | at most 0.5 %FS | | | | | | not run on this circuit |
+| Sequencer reset test | no unknown output | 0 | | | | Icarus | met |
 
-The figures come from `signoff run signoff/hall_fe.toml` at RESULTS_COMMIT, at the four
-sign-off corners: tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, high resistors and
+Runs: A, `signoff run signoff/hall_fe.toml` at commit ed23f47, stopped after
+its function bench; B, `signoff sim ... function gain` at commit 30a9681 (the
+same first stage before the centre trim was centred); C, `signoff sim ...
+offset --samples 10` at commit 30a9681; D, `signoff sim ... noise` on the first stage of
+commit 30a9681 with narrower output devices (12/1.5); E, `signoff sim ... startup bandwidth` at commit e2650cb; F, `signoff
+sim ... stability operating` and `supply` at commit bdc69f8, whose circuit is
+the one of e2650cb. The extracted core is gm_core and rstring from their
+layouts; the rest is schematic.
+
+The four sign-off corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, high resistors and
 capacitors), ss_cold (1.62 V, -40 C, high) and ff_cold (1.98 V, -40 C, low).
 gm_core and rstring are simulated from their drawn layouts (extracted,
 capacitance only, in the reduced view described below); every other cell is
@@ -80,7 +107,12 @@ runs/speed.txt) and moved no figure at tt by more than 1.8% of its limit window
 Magic's extraction (`make reduced`, tools/reduce_extraction.py): coupling
 capacitors under 10 fF go to ground at both ends and shorted dummies are
 dropped, which took the supply bench from 223 to 134 CPU seconds (116 with the
-schematics) at the same supply current. CI_TIME
+schematics) at the same supply current. The whole of `.ci/run` has not been timed on this circuit: a run on a clean
+clone was stopped after 12 minutes, because the machine was shared with other
+simulations. The new first stage simulates about 1.25 times slower per
+microsecond than the first cut (supply bench, same load), so the whole run is
+estimated at about 200 CPU minutes, over the 180 asked for, and 35 to 50
+minutes of wall time on 8 cores; this is an estimate, not a timed run.
 
 The stability bench breaks the loops of `hall_core_open`, the netlist from
 which `hall_core` is made by joining GM2's inputs to chop_fb's outputs and the
