@@ -69,7 +69,7 @@ drives 10 pF per side near 0.8 V of common mode.
 | Phase margin, gain 100 | at least 60 deg | 77.5 | 78.7 | 80.0 | 76.6 | extracted core, F | met |
 | Phase margin, common mode | at least 60 deg | 90.3 | 88.5 | 113.7 | 102.9 | extracted core, F | met |
 | Plate current against 40 x iref (project row) | +/-1 % | +0.26 | +0.61 | +0.32 | -0.42 | extracted core, F | met |
-| Start-up, from 0 V and from both outputs at the supply | at most 25 us | SU | | | | extracted core, E | SUSTAT |
+| Start-up, from 0 V and from both outputs at the supply | at most 25 us | SUTT | 6.06 | 4.67 | SUFF | extracted core, E | SUSTAT |
 | Nonlinearity, gain 400 and gain 100 | at most 0.5 %FS | | | | | | not run on this circuit |
 | Sequencer reset test | no unknown output | 0 | | | | Icarus | met |
 
@@ -109,10 +109,12 @@ capacitors under 10 fF go to ground at both ends and shorted dummies are
 dropped, which took the supply bench from 223 to 134 CPU seconds (116 with the
 schematics) at the same supply current. The whole of `.ci/run` has not been timed on this circuit: a run on a clean
 clone was stopped after 12 minutes, because the machine was shared with other
-simulations. The new first stage simulates about 1.25 times slower per
-microsecond than the first cut (supply bench, same load), so the whole run is
-estimated at about 200 CPU minutes, over the 180 asked for, and 35 to 50
-minutes of wall time on 8 cores; this is an estimate, not a timed run.
+simulations. The startup bench now takes about 29 CPU seconds per simulated
+microsecond (3 us at tt, 87 s), and the supply bench runs about 1.25 times
+slower than the first cut at the same load. From these the whole run is
+estimated at 300 to 450 CPU minutes, far over the 180 asked for, and 45 to 70
+minutes of wall time on 8 cores; a 2-core machine would not finish within CI's
+120 minutes. This is an estimate, not a timed run, and is listed as open.
 
 The stability bench breaks the loops of `hall_core_open`, the netlist from
 which `hall_core` is made by joining GM2's inputs to chop_fb's outputs and the
