@@ -69,7 +69,7 @@ drives 10 pF per side near 0.8 V of common mode.
 | Phase margin, gain 100 | at least 60 deg | 77.5 | 78.7 | 80.0 | 76.6 | extracted core, F | met |
 | Phase margin, common mode | at least 60 deg | 90.3 | 88.5 | 113.7 | 102.9 | extracted core, F | met |
 | Plate current against 40 x iref (project row) | +/-1 % | +0.26 | +0.61 | +0.32 | -0.42 | extracted core, F | met |
-| Start-up, from 0 V and from both outputs at the supply | at most 25 us | SUTT | 6.06 | 4.67 | SUFF | extracted core, E | SUSTAT |
+| Start-up, from 0 V and from both outputs at the supply | at most 25 us | 4.68 | 6.06 | 4.67 | 3.49 | extracted core, E (tt and ff_cold rerun at commit b8827f2) | met |
 | Nonlinearity, gain 400 and gain 100 | at most 0.5 %FS | | | | | | not run on this circuit |
 | Sequencer reset test | no unknown output | 0 | | | | Icarus | met |
 
