@@ -290,9 +290,13 @@ mismatch of one group off in one 10-sample seed. Its faults and their answers:
        about 17 uV sigma of the measured 20 uV; in one seed the cascodes carry
        21 of 33 uV.
      - serious
-     - Not fixed yet: degenerated loads with more headroom, or better-matched
-       cascodes, so that the cascode's source sees at least 1.5 Mohm. The
-       offset rows stay open.
+     - Partly fixed at 2ed01e6: the pcas diode is L = 4 (was 2.5), so the
+       loads sit 0.4 to 0.5 V from vdd and their drain conductance falls
+       about 4x (2.9 to 0.73 uS at ss_hot, 6.3 to 1.5 uS at ss_cold, 1.62 V;
+       operating points of the operating bench's netlist, schematic). Offset
+       at tt, 10 samples: -20.0 to +29.8 uV (gain 400), -21.4 to +29.6 uV
+       (gain 100), from signoff sim offset at tt. Still 0.66 Mohm at
+       ss_cold, not 1.5; the other corners and the budget not run yet.
      - The cascode's sensitivity under 3 uV per mV at tt, ss_cold and ss_hot
        (``make offset-budget``), then the 10-sample offset rows.
    * - RC7

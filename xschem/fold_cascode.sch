@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} 20 1310 0 1 {name=l93 sig_type=std_logic lab=la}
 C {devices/lab_pin.sym} -20 1280 0 0 {name=l94 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 20 1250 0 1 {name=l95 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 1280 0 1 {name=l96 sig_type=std_logic lab=vdd}
-T {25 uA load, 2.5 x the unit; L = 8, so the cascode's source sees about 1.5 Mohm} 130 1260 0 0 0.2 0.2 {}
+T {25 uA load, 2.5 x the unit; L = 8 and 0.4 to 0.5 V across it (pcas), so the cascode's source sees 0.66 Mohm at ss_cold to 1.4 Mohm at ss_hot} 130 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1280 0 0 {name=Mlb W=80 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 1310 0 1 {name=l97 sig_type=std_logic lab=lb}
 C {devices/lab_pin.sym} 680 1280 0 0 {name=l98 sig_type=std_logic lab=pbias}
