@@ -255,8 +255,9 @@ from the unchopped PMOS cascodes, whose sources saw 0.27 Mohm (design review
 RC6). Cause: the pcas diode (L = 2.5) put the loads only 0.35 V from vdd,
 86 mV over vdsat at tt, while the cascodes below them had about 0.36 V spare.
 Fix: the diode is L = 4, which moves that spare room to the loads: 0.51 V
-across them at ss_hot, 1.62 V, with the cascodes still 130 mV over vdsat
-(operating points of the operating bench's netlist, schematic). Offset at tt
+across them at ss_hot, with the cascodes still 130 mV over vdsat
+(operating points of the operating bench's netlist, schematic). Those
+operating points were taken at 1.8 V, not 1.62 V; see the next note. Offset at tt
 after the fix (signoff sim offset at tt, 10 samples, schematic): -20.0 to
 +29.8 uV at gain 400, -21.4 to +29.6 uV at gain 100. The stability rows stay
 met at all four corners (signoff sim stability). The other corners' offsets,

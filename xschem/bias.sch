@@ -56,12 +56,12 @@ C {devices/lab_pin.sym} 1380 160 0 0 {name=l22 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} 1420 190 0 1 {name=l23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 160 0 1 {name=l24 sig_type=std_logic lab=vss}
 T {copy of iref for the cascode gate} 1530 140 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 320 0 0 {name=Mpcas W=3 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 320 0 0 {name=Mpcas W=3 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l25 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} -20 320 0 0 {name=l26 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 20 290 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {long diode: pcas sets the loads 0.4 to 0.5 V from vdd, deep in saturation (1.4 Mohm at ss_hot), and leaves the pmos cascodes 130 mV over vdsat at ss_hot} 130 300 0 0 0.2 0.2 {}
+T {long diode: at 1.62 V and 105 C (ss) it leaves the loads 130 mV and the pmos cascodes 80 mV over vdsat; L = 4 put the cascodes in triode there}  130 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 320 0 0 {name=Mnc W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 350 0 1 {name=l29 sig_type=std_logic lab=ncas2}
 C {devices/lab_pin.sym} 680 320 0 0 {name=l30 sig_type=std_logic lab=pbias}

@@ -79,24 +79,24 @@ C {sky130_fd_pr/res_high_po.sym} 1400 480 0 0 {name=Rkb W=2.85 L=28.3 model=res_
 C {devices/lab_pin.sym} 1400 450 0 1 {name=l42 sig_type=std_logic lab=nkb}
 C {devices/lab_pin.sym} 1400 510 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 480 0 0 {name=l44 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=Mnsa W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 640 0 0 {name=Mnsa W=16 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 610 0 1 {name=l45 sig_type=std_logic lab=xna}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l46 sig_type=std_logic lab=chop_b}
 C {devices/lab_pin.sym} 20 670 0 1 {name=l47 sig_type=std_logic lab=yna}
 C {devices/lab_pin.sym} 20 640 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {chopper A, straight: between the two nmos cascodes, at low impedance on both sides} 130 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 700 640 0 0 {name=Mnsb W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {chopper A, straight: between the two nmos cascodes, at low impedance on both sides; W = 16, since at 1.62 V and 105 C (ss) the switches keep only 0.12 V of overdrive and W = 4 left up to 80 uV of offset from their mismatch} 130 620 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 640 0 0 {name=Mnsb W=16 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 720 610 0 1 {name=l49 sig_type=std_logic lab=xnb}
 C {devices/lab_pin.sym} 680 640 0 0 {name=l50 sig_type=std_logic lab=chop_b}
 C {devices/lab_pin.sym} 720 670 0 1 {name=l51 sig_type=std_logic lab=ynb}
 C {devices/lab_pin.sym} 720 640 0 1 {name=l52 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 640 0 0 {name=Mnxa W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 640 0 0 {name=Mnxa W=16 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 610 0 1 {name=l53 sig_type=std_logic lab=xna}
 C {devices/lab_pin.sym} 1380 640 0 0 {name=l54 sig_type=std_logic lab=chop_t}
 C {devices/lab_pin.sym} 1420 670 0 1 {name=l55 sig_type=std_logic lab=ynb}
 C {devices/lab_pin.sym} 1420 640 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {chopper A, crossed} 1530 620 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=Mnxb W=4 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 800 0 0 {name=Mnxb W=16 L=0.15 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 770 0 1 {name=l57 sig_type=std_logic lab=xnb}
 C {devices/lab_pin.sym} -20 800 0 0 {name=l58 sig_type=std_logic lab=chop_t}
 C {devices/lab_pin.sym} 20 830 0 1 {name=l59 sig_type=std_logic lab=yna}
@@ -112,13 +112,13 @@ C {devices/lab_pin.sym} 1420 770 0 1 {name=l65 sig_type=std_logic lab=xnb}
 C {devices/lab_pin.sym} 1380 800 0 0 {name=l66 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 1420 830 0 1 {name=l67 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 1420 800 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 960 0 0 {name=Mpca W=100 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 960 0 0 {name=Mpca W=200 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 990 0 1 {name=l69 sig_type=std_logic lab=o1a}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l70 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l71 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 20 960 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {pmos cascode: 200 um2 for 0.8 mV of pair sigma over the loads' megohm} 130 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 960 0 0 {name=Mpcb W=100 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {pmos cascode: 800 um2 for 0.39 mV of pair sigma, since its mismatch sees only the loads' 0.5 Mohm at ss_hot; W/L = 50 keeps it 80 mV over vdsat there (200/2 left the common-mode loop's margin undefined at ss_cold)} 130 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 960 0 0 {name=Mpcb W=200 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 990 0 1 {name=l73 sig_type=std_logic lab=o1b}
 C {devices/lab_pin.sym} 680 960 0 0 {name=l74 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 720 930 0 1 {name=l75 sig_type=std_logic lab=pb}
