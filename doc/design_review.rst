@@ -171,7 +171,9 @@ Findings of the review of the first circuit
      - serious
      - Chopper A between an inner NMOS cascode (chopped) and an outer one whose
        source sees megohms; chopper B at the PMOS cascode sources over L = 8
-       loads. The row is still open at -54 to +68 uV at tt.
+       loads; later (RC6) wider switches in chopper A and longer cascodes.
+       The rows are met at all four corners, -30.2 to +38.7 uV at the worst
+       (ss_cold, 10 samples, schematic, commit 99bf51e).
      - The offset rows at every corner (``signoff run``); ``make
        offset-budget`` records the budget by sensitivity.
    * - RV2
@@ -290,13 +292,16 @@ mismatch of one group off in one 10-sample seed. Its faults and their answers:
        about 17 uV sigma of the measured 20 uV; in one seed the cascodes carry
        21 of 33 uV.
      - serious
-     - Partly fixed at 2ed01e6: the pcas diode is L = 4 (was 2.5), so the
-       loads sit 0.4 to 0.5 V from vdd and their drain conductance falls
-       about 4x (2.9 to 0.73 uS at ss_hot, 6.3 to 1.5 uS at ss_cold, 1.62 V;
-       operating points of the operating bench's netlist, schematic). Offset
-       at tt, 10 samples: -20.0 to +29.8 uV (gain 400), -21.4 to +29.6 uV
-       (gain 100), from signoff sim offset at tt. Still 0.66 Mohm at
-       ss_cold, not 1.5; the other corners and the budget not run yet.
+     - Fixed at 99bf51e, in two steps. 2ed01e6 made the pcas diode L = 4,
+       which put the loads 0.5 V from vdd but, at 1.62 V and 105 C (ss), the
+       cascodes 38 mV into triode (gain 389.9 at ss_hot in the landing run).
+       Now the diode is L = 3, the output NMOS 28 wide and the cascodes 200/4:
+       at ss_hot the loads keep 130 mV and the cascodes 80 mV over vdsat, and
+       the cascodes' pair sigma is 0.39 mV. Chopper A's switches, which set
+       most of the offset at ss_hot (80 of 80 uV in one sample), are 16 wide.
+       Offset, 10 samples, gain 400 (signoff sim offset, schematic): -15.5 to
+       +26.1 uV at tt, -23.4 to +35.4 at ss_hot, -30.2 to +38.7 at ss_cold,
+       -15.0 to +25.5 at ff_cold. The budget was not rerun.
      - The cascode's sensitivity under 3 uV per mV at tt, ss_cold and ss_hot
        (``make offset-budget``), then the 10-sample offset rows.
    * - RC7

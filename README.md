@@ -56,13 +56,13 @@ drives 10 pF per side near 0.8 V of common mode.
 |---|---|---|---|---|---|---|---|
 | Field read back at +/-10 mT, gain 400 | 9 to 11 mT | 10.21 | 10.06 | 10.18 | 10.18 | extracted core, A | met |
 | Output common mode (project row) | 0.75 to 0.85 V | 0.818 | 0.805 | 0.792 | 0.812 | extracted core, A | met |
-| Gain, gain 400 | 392 to 408 | 401.3 | 395.5 | 401.0 | 401.7 | schematic, B | met |
-| Gain, gain 100 | 98 to 102 | 100.7 | 100.7 | 100.7 | 100.5 | schematic, B | met |
-| Residual offset, mean +/- 3 sigma of 10 samples, gain 400 | +/-40 uV | -54 to +68 | | | | schematic, C | open |
-| Residual offset, mean +/- 3 sigma of 10 samples, gain 100 | +/-40 uV | -59 to +71 | | | | schematic, C | open |
-| Bandwidth, gain 400 | at least 100 kHz | 147 | 105 | 147 | 197 | extracted core, E | met |
-| Bandwidth, gain 100 | at least 400 kHz | 692 | 474 | 658 | 951 | extracted core, E | met |
-| Input noise at 4 MHz, gain 400 (estimate from .noise, unchopped, one phase) | at most 30 nV/rtHz | 23.5 | 28.6 | 19.4 | 19.3 | schematic, D | met |
+| Gain, gain 400 | 392 to 408 | 401.3 | 396.7 (G) | 402.3 (G) | 401.7 | schematic, B | met |
+| Gain, gain 100 | 98 to 102 | 100.7 | 100.9 (G) | 100.9 (G) | 100.5 | schematic, B | met |
+| Residual offset, mean +/- 3 sigma of 10 samples, gain 400 | +/-40 uV | -15.5 to +26.1 | -23.4 to +35.4 | -30.2 to +38.7 | -15.0 to +25.5 | schematic, G | met |
+| Residual offset, mean +/- 3 sigma of 10 samples, gain 100 | +/-40 uV | -17.3 to +26.1 | -23.9 to +35.1 | -23.6 to +34.0 | -17.3 to +25.4 | schematic, G | met |
+| Bandwidth, gain 400 | at least 100 kHz | 147 | 105.5 (G) | 147 | 197 | extracted core, E | met |
+| Bandwidth, gain 100 | at least 400 kHz | 692 | 481 (G) | 658 | 951 | extracted core, E | met |
+| Input noise at 4 MHz, gain 400 (estimate from .noise, unchopped, one phase) | at most 30 nV/rtHz | 23.5 | 27.8 (G) | 19.4 | 19.3 | schematic, D | met |
 | Input noise at 4 MHz, gain 100 (estimate from .noise, unchopped, one phase) | at most 30 nV/rtHz | 23.5 | 28.6 | 19.4 | 19.3 | schematic, D | met |
 | Supply current | at most 2.2 mA | 1.51 | | | | extracted core, F | met |
 | Phase margin, gain 400 | at least 60 deg | 86.9 | 87.4 | 87.6 | 86.6 | extracted core, F | met |
@@ -79,8 +79,15 @@ same first stage before the centre trim was centred); C, `signoff sim ...
 offset --samples 10` at commit 30a9681; D, `signoff sim ... noise` on the first stage of
 commit 30a9681 with narrower output devices (12/1.5); E, `signoff sim ... startup bandwidth` at commit e2650cb; F, `signoff
 sim ... stability operating` and `supply` at commit bdc69f8, whose circuit is
-the one of e2650cb. The extracted core is gm_core and rstring from their
-layouts; the rest is schematic.
+the one of e2650cb. G, `signoff sim` of offset (10 samples) at each corner, and of
+gain, bandwidth, noise, function and startup at ss_hot and gain at ss_cold, at
+commit 99bf51e, the circuit of this table's other figures but for the PMOS
+cascodes, the pcas diode, the output NMOS and chopper A's switches (Design
+notes, The PMOS cascodes in triode at ss_hot); at ss_hot it gave field 10.10 mT,
+common mode 0.804 V and start-up 6.25 us. Figures under runs A to F predate
+that change; the CI log of the last clean run holds every row on this circuit.
+The extracted core is gm_core and rstring from their layouts; the rest is
+schematic.
 
 The four sign-off corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, high resistors and
 capacitors), ss_cold (1.62 V, -40 C, high) and ff_cold (1.98 V, -40 C, low).
@@ -93,11 +100,10 @@ their figures, in `signoff/pending`.
 The first stage keeps two current choppers at low-impedance nodes. Chopper A
 sits between an inner NMOS cascode, which it chops, and an outer one, whose
 source sees the inner cascode's output resistance of a few megohm, and chopper
-B sits at the PMOS cascode sources over long loads. Those sources still see
-only about 0.27 Mohm, which sets most of the remaining offset (design review,
-RC6). The design notes (Design notes, sections from
-Unchopped cascodes set the residual offset on) give the steps and the three
-recorded attempts at the offset row, which is still open.
+B sits at the PMOS cascode sources over long loads. The residual offset rows
+are met at all four corners (run G). The design notes (Design notes, sections
+from Unchopped cascodes set the residual offset on) give the steps, the
+attempts and the operating points behind them.
 
 The transient benches run with a 1 ns maximum step, KLU and `set xtrtol=7` (the
 XSPICE devices otherwise force trtol to 1), which cut the function bench from
@@ -107,14 +113,11 @@ runs/speed.txt) and moved no figure at tt by more than 1.8% of its limit window
 Magic's extraction (`make reduced`, tools/reduce_extraction.py): coupling
 capacitors under 10 fF go to ground at both ends and shorted dummies are
 dropped, which took the supply bench from 223 to 134 CPU seconds (116 with the
-schematics) at the same supply current. The whole of `.ci/run` has not been timed on this circuit: a run on a clean
-clone was stopped after 12 minutes, because the machine was shared with other
-simulations. The startup bench now takes about 29 CPU seconds per simulated
-microsecond (3 us at tt, 87 s), and the supply bench runs about 1.25 times
-slower than the first cut at the same load. From these the whole run is
-estimated at 300 to 450 CPU minutes, far over the 180 asked for, and 45 to 70
-minutes of wall time on 8 cores; a 2-core machine would not finish within CI's
-120 minutes. This is an estimate, not a timed run, and is listed as open.
+schematics) at the same supply current. The last CI run on record, of the previous stop's commits on the CI
+machine (2 cores), took 4493 s of wall time; its CPU time was not recorded.
+`.ci/run` now prints its own wall time and, through the shell's `times`, the
+CPU time of all it ran. Whether the whole run fits 30 minutes on 8 cores and
+180 CPU minutes is listed as open (ci_time in `signoff/pending`).
 
 The stability bench breaks the loops of `hall_core_open`, the netlist from
 which `hall_core` is made by joining GM2's inputs to chop_fb's outputs and the
