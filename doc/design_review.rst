@@ -191,7 +191,10 @@ Findings of the review of the first circuit
      - Headroom for the three NMOS levels (first-stage outputs near 0.95 V),
        wider sinks and cascodes, long loads.
      - gain_g400, function, noise_range_g400 and stability_range_g400 at
-       ss_hot: 395.5 (gain bench, schematic), 398.6 static.
+       ss_hot: 395.5 (gain bench, schematic), 398.6 static. The pcas change
+       of 2ed01e6 put the PMOS cascodes into triode at ss_hot (389.9 in its
+       landing run); at 99bf51e 396.7 (signoff sim gain at ss_hot,
+       schematic), with the cascodes 80 mV over vdsat.
    * - RV4
      - The stability bench kept a hand copy of hall_core.
      - serious
