@@ -54,40 +54,36 @@ drives 10 pF per side near 0.8 V of common mode.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | View, run | Status |
 |---|---|---|---|---|---|---|---|
-| Field read back at +/-10 mT, gain 400 | 9 to 11 mT | 10.21 | 10.06 | 10.18 | 10.18 | extracted core, A | met |
-| Output common mode (project row) | 0.75 to 0.85 V | 0.818 | 0.805 | 0.792 | 0.812 | extracted core, A | met |
-| Gain, gain 400 | 392 to 408 | 401.3 | 396.7 (G) | 402.3 (G) | 401.7 | schematic, B | met |
-| Gain, gain 100 | 98 to 102 | 100.7 | 100.9 (G) | 100.9 (G) | 100.5 | schematic, B | met |
-| Residual offset, mean +/- 3 sigma of 10 samples, gain 400 | +/-40 uV | -15.5 to +26.1 | -23.4 to +35.4 | -30.2 to +38.7 | -15.0 to +25.5 | schematic, G | met |
-| Residual offset, mean +/- 3 sigma of 10 samples, gain 100 | +/-40 uV | -17.3 to +26.1 | -23.9 to +35.1 | -23.6 to +34.0 | -17.3 to +25.4 | schematic, G | met |
-| Bandwidth, gain 400 | at least 100 kHz | 147 | 105.5 (G) | 147 | 197 | extracted core, E | met |
-| Bandwidth, gain 100 | at least 400 kHz | 692 | 481 (G) | 658 | 951 | extracted core, E | met |
-| Input noise at 4 MHz, gain 400 (estimate from .noise, unchopped, one phase) | at most 30 nV/rtHz | 23.5 | 27.8 (G) | 19.4 | 19.3 | schematic, D | met |
-| Input noise at 4 MHz, gain 100 (estimate from .noise, unchopped, one phase) | at most 30 nV/rtHz | 23.5 | 28.6 | 19.4 | 19.3 | schematic, D | met |
-| Supply current | at most 2.2 mA | 1.51 | | | | extracted core, F | met |
-| Phase margin, gain 400 | at least 60 deg | 86.9 | 87.4 | 87.6 | 86.6 | extracted core, F | met |
-| Phase margin, gain 100 | at least 60 deg | 77.5 | 78.7 | 80.0 | 76.6 | extracted core, F | met |
-| Phase margin, common mode | at least 60 deg | 90.3 | 88.5 | 113.7 | 102.9 | extracted core, F | met |
-| Plate current against 40 x iref (project row) | +/-1 % | +0.26 | +0.61 | +0.32 | -0.42 | extracted core, F | met |
-| Start-up, from 0 V and from both outputs at the supply | at most 25 us | 4.68 | 6.06 | 4.67 | 3.49 | extracted core, E (tt and ff_cold rerun at commit b8827f2) | met |
-| Nonlinearity, gain 400 and gain 100 | at most 0.5 %FS | | | | | | not run on this circuit |
-| Sequencer reset test | no unknown output | 0 | | | | Icarus | met |
+| Field read back at +/-10 mT, gain 400 | 9 to 11 mT | 10.21 | 10.10 | 10.19 | 10.19 | extracted core, H | met |
+| Output common mode (project row) | 0.75 to 0.85 V | 0.817 | 0.804 | 0.789 | 0.811 | extracted core, H | met |
+| Gain, gain 400 | 392 to 408 | 401.6 | 397.0 | 402.3 | 402.1 | extracted core, H | met |
+| Gain, gain 100 | 98 to 102 | 100.72 | 100.88 | 100.87 | 100.59 | extracted core, H | met |
+| Residual offset, mean +/- 3 sigma of 10 samples, gain 400 | +/-40 uV | -15.5 to +26.1 | -23.4 to +35.4 | -30.2 to +38.7 | -15.0 to +25.5 | extracted core, G and H | met |
+| Residual offset, mean +/- 3 sigma of 10 samples, gain 100 | +/-40 uV | -17.3 to +26.1 | -23.9 to +35.1 | -23.6 to +34.0 | -17.3 to +25.4 | extracted core, G and H | met |
+| Bandwidth, gain 400 | at least 100 kHz | 147.9 | 105.5 | 145.8 | 199.3 | extracted core, H | met |
+| Bandwidth, gain 100 | at least 400 kHz | 691 | 481 | 660 | 941 | extracted core, H | met |
+| Nonlinearity, gain 400 | at most 0.5 %FS | 0.028 | 0.090 | 0.030 | 0.046 | extracted core, H | met |
+| Nonlinearity, gain 100 | at most 0.5 %FS | 0.0026 | 0.0102 | 0.0026 | 0.0108 | extracted core, H | met |
+| Input noise at 4 MHz, gain 400 (estimate from .noise, unchopped, one phase) | at most 30 nV/rtHz | 23.0 | 27.8 | 19.0 | 18.9 | extracted core, H | met |
+| Input noise at 4 MHz, gain 100 (estimate from .noise, unchopped, one phase) | at most 30 nV/rtHz | 23.0 | 27.8 | 19.0 | 18.9 | extracted core, H | met |
+| Supply current | at most 2.2 mA | 1.510 |  |  |  | extracted core, H | met |
+| Phase margin, gain 400 | at least 60 deg | 86.9 | 87.3 | 87.6 | 86.7 | extracted core, H | met |
+| Phase margin, gain 100 | at least 60 deg | 77.8 | 79.0 | 80.3 | 77.0 | extracted core, H | met |
+| Phase margin, common mode | at least 60 deg | 92.1 | 89.3 | 114.0 | 104.8 | extracted core, H | met |
+| Plate current against 40 x iref (project row) | +/-1 % | +0.26 | +0.61 | +0.32 | -0.42 | extracted core, H | met |
+| Start-up, from 0 V and from both outputs at the supply | at most 25 us | 4.65 | 6.25 | 4.63 | 3.42 | extracted core, H | met |
+| Sequencer reset test | no unknown output | 0 |  |  |  | Icarus, H | met |
+| Residual offset, stretch (+/-20 uV), both gains | +/-20 uV | | | | | extracted core, H | missed (stretch row), -30.2 to +38.7 uV at the worst |
+| Output ripple, stretch | at most 150 mV | | | | | extracted core, H | missed (stretch row), up to 334 mV (ff_cold, one sample) |
+| Model gain, logic bench around the model, flow rows | | | | | | | not built (signoff/pending) |
 
-Runs: A, `signoff run signoff/hall_fe.toml` at commit ed23f47, stopped after
-its function bench; B, `signoff sim ... function gain` at commit 30a9681 (the
-same first stage before the centre trim was centred); C, `signoff sim ...
-offset --samples 10` at commit 30a9681; D, `signoff sim ... noise` on the first stage of
-commit 30a9681 with narrower output devices (12/1.5); E, `signoff sim ... startup bandwidth` at commit e2650cb; F, `signoff
-sim ... stability operating` and `supply` at commit bdc69f8, whose circuit is
-the one of e2650cb. G, `signoff sim` of offset (10 samples) at each corner, and of
-gain, bandwidth, noise, function and startup at ss_hot and gain at ss_cold, at
-commit 99bf51e, the circuit of this table's other figures but for the PMOS
-cascodes, the pcas diode, the output NMOS and chopper A's switches (Design
-notes, The PMOS cascodes in triode at ss_hot); at ss_hot it gave field 10.10 mT,
-common mode 0.804 V and start-up 6.25 us. Figures under runs A to F predate
-that change; the CI log of the last clean run holds every row on this circuit.
-The extracted core is gm_core and rstring from their layouts; the rest is
-schematic.
+Runs: H, the clean-clone run of `.ci/run` (`signoff run signoff/hall_fe.toml`
+and the other configurations) at commit f2bc6d9, on 8 cores with an empty
+HOME, which exited 0; G, `signoff sim ... offset` (10 samples) at each corner
+at commit 99bf51e, the same circuit, whose mean +/- 3 sigma range the table
+gives (run H prints only the worst side, and agrees with it). The extracted
+core is gm_core and rstring from their layouts (capacitance only, reduced view);
+the rest is schematic with estimated wire loads.
 
 The four sign-off corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, high resistors and
 capacitors), ss_cold (1.62 V, -40 C, high) and ff_cold (1.98 V, -40 C, low).
@@ -113,11 +109,11 @@ runs/speed.txt) and moved no figure at tt by more than 1.8% of its limit window
 Magic's extraction (`make reduced`, tools/reduce_extraction.py): coupling
 capacitors under 10 fF go to ground at both ends and shorted dummies are
 dropped, which took the supply bench from 223 to 134 CPU seconds (116 with the
-schematics) at the same supply current. The last CI run on record, of the previous stop's commits on the CI
-machine (2 cores), took 4493 s of wall time; its CPU time was not recorded.
-`.ci/run` now prints its own wall time and, through the shell's `times`, the
-CPU time of all it ran. Whether the whole run fits 30 minutes on 8 cores and
-180 CPU minutes is listed as open (ci_time in `signoff/pending`).
+schematics) at the same supply current. The clean-clone run H of `.ci/run` took 1710 s of wall time on 8 cores and
+175.5 CPU minutes (173.2 user, 2.4 system, from the shell's `times`, which
+`.ci/run` prints at its end), under the 30 minutes and, narrowly, the 180 CPU
+minutes asked for; on a 2-core machine that is about 88 minutes of simulation,
+within CI's 120. The previous stop's CI run on the CI machine took 4493 s.
 
 The stability bench breaks the loops of `hall_core_open`, the netlist from
 which `hall_core` is made by joining GM2's inputs to chop_fb's outputs and the
