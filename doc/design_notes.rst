@@ -43,7 +43,9 @@ the cascodes were short. Every PMOS mirror now has L = 2 um, the NMOS cascodes
 L = 2 um, and the output stage runs 150 uA a side with wider devices. The
 open-loop gain is now about 94 dB at tt in one static phase (.ac with the loop
 broken at GM2's inputs). At ss_hot it falls to 82 dB, which leaves the gain-400
-rows open there.
+rows open there. (Correction: a static-phase run made for the design review
+found 76.5 dB at ss_hot, not 82; the 82 dB figure did not reproduce. The note
+Cascodes near triode at 105 C gives the fix.)
 
 Common-mode oscillation
 -----------------------
