@@ -299,3 +299,23 @@ Offset after the fix (signoff sim offset, 10 samples, schematic): -15.5 to
 +26.1 uV at tt and -23.4 to +35.4 uV at ss_hot at gain 400 (gain 100 within
 1 uV of it). ss_cold and ff_cold are in the README's table. The offset budget
 (make offset-budget) was not rerun on this circuit.
+
+Crossings: gain at ss, 105 C, 1.98 V and the common-mode margin at hot corners
+------------------------------------------------------------------------------
+
+``make crossings`` at commit f3f58c2 (runs/crossings.txt; schematic, with the
+extracted core) found two failures that the four sign-off corners do not show.
+At ss, 105 C, 1.98 V the chopped gain at gain 400 is 376.7. An operating point
+of the operating bench's netlist there (signoff sim operating at ss_hot with
+vdd = 1.98) puts the outer NMOS cascodes in triode, 0.06 V across them against
+0.13 V of vdsat. Cause: their gate, ncas2, is a current from an lvt PMOS
+(Mnc) into a resistor string to ground; with ncas2 near 1.43 V that PMOS is out
+of saturation at 1.62 V, so ncas2 climbs to 1.67 V at 1.98 V, while the
+first-stage outputs, which the output NMOS devices' vgs sets, stay near 0.94 V.
+A fix is a ncas2 generator that does not follow the supply (a source whose
+device keeps its saturation at 1.62 V, or a replica referred to the first-stage
+outputs); it is not made yet. The common-mode phase margin is 22.6 degrees at
+ff, 105 C, 1.62 V with low resistors and capacitors, 42.1 degrees at ss, 105 C
+with low passives and 58.5 degrees at fs, 27 C, against 89 to 114 degrees at
+the sign-off corners; this is design review RC2 and RC7, still open. Both stay
+in the open items.
