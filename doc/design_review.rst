@@ -142,8 +142,11 @@ Cases of the second review
        sinks, about 85 uA a side at tt, and the slow centre trim adds about
        5 uA. Both act ahead of chopper A, so their mismatch is chopped.
      - The startup bench from both outputs at the supply, at every corner. The
-       same start with mismatch is not built yet and is listed as
-       ``startup_mismatch``.
+       same start with 10 fixed-seed mismatch samples at ss_cold and ff_cold
+       is the row ``startup_mismatch`` of tests/cases/startup_mismatch.toml
+       (``make startup-mismatch``, too long for CI): at commit f3f58c2 every
+       sample settled within 3.35 to 5.02 us (runs/startup_mismatch.txt,
+       schematic with the extracted core).
    * - 3
      - The gain-100 noise and stability benches could analyse the gain-400
        circuit, because range_s needs clock edges.

@@ -72,6 +72,7 @@ drives 10 pF per side near 0.8 V of common mode.
 | Phase margin, common mode | at least 60 deg | 92.1 | 89.3 | 114.0 | 104.8 | extracted core, H | met |
 | Plate current against 40 x iref (project row) | +/-1 % | +0.26 | +0.61 | +0.32 | -0.42 | extracted core, H | met |
 | Start-up, from 0 V and from both outputs at the supply | at most 25 us | 4.65 | 6.25 | 4.63 | 3.42 | extracted core, H | met |
+| Start-up with mismatch, 10 samples (project row, make startup-mismatch) | at most 25 us | | | 4.48 to 5.02 | 3.35 to 4.02 | extracted core, I | met |
 | Sequencer reset test | no unknown output | 0 |  |  |  | Icarus, H | met |
 | Residual offset, stretch (+/-20 uV), both gains | +/-20 uV | | | | | extracted core, H | missed (stretch row), -30.2 to +38.7 uV at the worst |
 | Output ripple, stretch | at most 150 mV | | | | | extracted core, H | missed (stretch row), up to 334 mV (ff_cold, one sample) |
@@ -83,7 +84,11 @@ HOME, which exited 0; G, `signoff sim ... offset` (10 samples) at each corner
 at commit 99bf51e, the same circuit, whose mean +/- 3 sigma range the table
 gives (run H prints only the worst side, and agrees with it). The extracted
 core is gm_core and rstring from their layouts (capacitance only, reduced view);
-the rest is schematic with estimated wire loads.
+the rest is schematic with estimated wire loads. I, `make startup-mismatch`
+at commit f3f58c2 (runs/startup_mismatch.txt). `make crossings` at the same
+commit (runs/crossings.txt) found a gain-400 miss at ss, 105 C, 1.98 V (376.7)
+and common-mode margins of 22.6 to 58.5 degrees at three crossings; they are
+open (Design notes, Crossings).
 
 The four sign-off corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, high resistors and
 capacitors), ss_cold (1.62 V, -40 C, high) and ff_cold (1.98 V, -40 C, low).
