@@ -110,8 +110,11 @@ Findings of the first review
      - At least 7 loop time constants a point. The gain-400 points settle for
        8 us, 7.4 time constants at tt but 5.3 at ss_hot (105 kHz), because
        longer points do not fit the CI time; the rule is listed as open.
-     - ``make dr10``: linearity at ss_hot with 10 and 16 us points (not run
-       yet).
+     - ``make dr10``: linearity at ss_hot with 10 and 16 us points, run at
+       commit bb495b9 (runs/dr10.txt, schematic with the extracted core):
+       0.0896 and 0.0133 %FS at gain 400, 0.0102 and 0.0080 %FS at gain 100;
+       the shorter points read about 0.076 %FS of settling, still far under
+       the 0.5 %FS limit. The 7-constant rule stays open.
 
 Cases of the second review
 --------------------------
