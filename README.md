@@ -114,11 +114,15 @@ runs/speed.txt) and moved no figure at tt by more than 1.8% of its limit window
 Magic's extraction (`make reduced`, tools/reduce_extraction.py): coupling
 capacitors under 10 fF go to ground at both ends and shorted dummies are
 dropped, which took the supply bench from 223 to 134 CPU seconds (116 with the
-schematics) at the same supply current. The clean-clone run H of `.ci/run` took 1710 s of wall time on 8 cores and
-175.5 CPU minutes (173.2 user, 2.4 system, from the shell's `times`, which
-`.ci/run` prints at its end), under the 30 minutes and, narrowly, the 180 CPU
-minutes asked for; on a 2-core machine that is about 88 minutes of simulation,
-within CI's 120. The previous stop's CI run on the CI machine took 4493 s.
+schematics) at the same supply current. The last clean-clone run of `.ci/run`, at commit 2fe0b05 on 8 cores with an
+empty HOME, exited 0 after 1456 s of wall time and 154.6 CPU minutes (152.6
+user, 2.0 system, from the shell's `times`, which `.ci/run` prints at its end),
+with every figure equal to run H's; run H itself took 1710 s and 175.5 CPU
+minutes. Both are under the 30 minutes and 180 CPU minutes asked for; on a
+2-core machine 154.6 CPU minutes is about 78 minutes, within CI's 120 (the
+previous stop's CI run on the CI machine took 4493 s). The signoff line of the
+channel reads SIGNOFF OPEN, not PASS: the model, logic-bench and flow rows have
+no bench yet.
 
 The stability bench breaks the loops of `hall_core_open`, the netlist from
 which `hall_core` is made by joining GM2's inputs to chop_fb's outputs and the
