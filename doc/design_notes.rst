@@ -278,24 +278,27 @@ them against 0.17 V of vdsat (gds 79 uS). Fix, from operating points of the
 operating bench's netlist at the corner's own supply: the pcas diode is L = 3,
 the output NMOS devices are 28 wide (the first-stage outputs 20 to 30 mV lower,
 0.90 to 0.94 V), which leaves the loads 130 mV and the cascodes 80 mV over
-vdsat at ss_hot. The gain at ss_hot is back to 396.7 (signoff sim gain at
-ss_hot, schematic). Widening the cascodes to 200/2 instead left the
+vdsat at ss_hot (82 mV with the final 200/4 cascodes). The gain at ss_hot is back
+to 396.7 (signoff sim gain at ss_hot, schematic with the extracted core). Widening the cascodes to 200/2 instead left the
 common-mode loop's margin undefined at ss_cold (its broken loop gain rose over
 1 MHz), so they keep W/L = 50.
 
 The offset at ss_hot stayed at -79 to +128 uV with the cascodes in saturation.
 Knocking the mismatch of one group out of one sample (mult = 1e9 on its kit
-devices in the run folder, the sample at +80 uV) found chopper A's switches:
+devices in a copy of the run folder of signoff sim offset at ss_hot, rerun in
+ngspice with ngbehavior=hsa; schematic with the extracted core; the sample at
++80 uV) found chopper A's switches:
 80 uV with them, 0.7 uV without. At 1.62 V and 105 C those 4/0.15 NMOS switches
 sit 0.7 V above ground with 0.12 V of overdrive, so their threshold mismatch
 changes their on-resistance and the charge they carry at each swap by several
-percent. They are now 16 wide; three samples fell from 61, 80 and 42 uV to
+percent. They are now 16 wide; in the same run-folder copies three samples fell from 61, 80 and 42 uV to
 3.6, 15.6 and 7.1 uV (lvt switches of 4 or 8 did less). The next term at
 ss_hot was the PMOS cascodes (24 of 34 uV in the worst sample), whose sources
-see only the loads' 0.56 Mohm there; the cascodes are now 200/4 (W/L kept,
+see only the loads' 0.58 Mohm there (operating point, schematic); the cascodes are now 200/4 (W/L kept,
 four times the area), which halved it.
 
-Offset after the fix (signoff sim offset, 10 samples, schematic): -15.5 to
+Offset after the fix (signoff sim offset, 10 samples, schematic with the
+extracted core): -15.5 to
 +26.1 uV at tt and -23.4 to +35.4 uV at ss_hot at gain 400 (gain 100 within
 1 uV of it). ss_cold and ff_cold are in the README's table. The offset budget
 (make offset-budget) was not rerun on this circuit.

@@ -117,7 +117,7 @@ C {devices/lab_pin.sym} 20 990 0 1 {name=l69 sig_type=std_logic lab=o1a}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l70 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l71 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 20 960 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {pmos cascode: 800 um2 for 0.39 mV of pair sigma, since its mismatch sees only the loads' 0.5 Mohm at ss_hot; W/L = 50 keeps it 80 mV over vdsat there (200/2 left the common-mode loop's margin undefined at ss_cold)} 130 940 0 0 0.2 0.2 {}
+T {pmos cascode: 800 um2 for 0.39 mV of pair sigma, since its mismatch sees only the loads' 0.6 Mohm at ss_hot; W/L = 50 keeps it 82 mV over vdsat there (200/2 left the common-mode loop's margin undefined at ss_cold)} 130 940 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 960 0 0 {name=Mpcb W=200 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 990 0 1 {name=l73 sig_type=std_logic lab=o1b}
 C {devices/lab_pin.sym} 680 960 0 0 {name=l74 sig_type=std_logic lab=pcas}
