@@ -6,6 +6,7 @@ import shutil
 import subprocess
 import sys
 import tempfile
+import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -23,6 +24,11 @@ def copy_project(folder):
             shutil.copy2(source, target)
 
 
+# Copies built at the same time failed in the extraction of gm_core, so builds
+# take turns and only the simulations overlap.
+BUILD_LOCK = threading.Lock()
+
+
 class RunFailed(RuntimeError):
     pass
 
@@ -33,7 +39,8 @@ def simulate(patch, bench, corner, samples, log, schematic=False):
         copy_project(folder)
         if patch:
             subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / patch)], cwd=folder, check=True)
-        subprocess.run(["make", "-s", "all"], cwd=folder, check=True, stdout=subprocess.DEVNULL)
+        with BUILD_LOCK:
+            subprocess.run(["make", "-s", "all"], cwd=folder, check=True, stdout=subprocess.DEVNULL)
         command = ["signoff", "sim", "signoff/hall_fe.toml", bench, "--corner", corner]
         if samples is not None:
             command += ["--samples", str(samples)]
