@@ -6,7 +6,6 @@ import shutil
 import subprocess
 import sys
 import tempfile
-import threading
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -24,11 +23,6 @@ def copy_project(folder):
             shutil.copy2(source, target)
 
 
-# Copies built at the same time failed in the extraction of gm_core, so builds
-# take turns and only the simulations overlap.
-BUILD_LOCK = threading.Lock()
-
-
 class RunFailed(RuntimeError):
     pass
 
@@ -39,8 +33,10 @@ def simulate(patch, bench, corner, samples, log, schematic=False):
         copy_project(folder)
         if patch:
             subprocess.run(["patch", "-p1", "-s", "-i", str(ROOT / patch)], cwd=folder, check=True)
-        with BUILD_LOCK:
-            subprocess.run(["make", "-s", "all"], cwd=folder, check=True, stdout=subprocess.DEVNULL)
+        # A patched device of a drawn cell no longer matches its layout, so a
+        # schematic run builds no layout and no extraction.
+        targets = ["netlists", "sequencer"] if schematic else ["all"]
+        subprocess.run(["make", "-s", *targets], cwd=folder, check=True, stdout=subprocess.DEVNULL)
         command = ["signoff", "sim", "signoff/hall_fe.toml", bench, "--corner", corner]
         if samples is not None:
             command += ["--samples", str(samples)]
