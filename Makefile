@@ -133,11 +133,14 @@ crossings: all runs
 	$(SIGNOFF) sim tests/cases/crossings.toml offset --samples 0 --corner $(CROSSINGS) \
 		--out build/signoff/crossings_offset >> runs/crossings.txt 2>&1; cat runs/crossings.txt
 
-# common modes, Gm1/Gm2 and plate current in static phase 0 over the supply (design review DR8)
+# common modes, Gm1/Gm2 and plate current in static phase 0 over the supply (design review DR8),
+# then Gm1 and Gm2 each from the drawn gm_core alone over the pairs' common-mode range
 dr8: all runs
 	-git describe --always --dirty > runs/dr8.txt; \
 	$(SIM) operating --corner tt,ss_hot,ss_cold,ff_cold --at vdd=1.62,1.8,1.98 \
-		--out build/signoff/dr8 >> runs/dr8.txt 2>&1; cat runs/dr8.txt
+		--out build/signoff/dr8 >> runs/dr8.txt 2>&1; \
+	$(SIGNOFF) sim tests/cases/dr8_gm.toml gm_core --corner tt,ss_hot,ss_cold,ff_cold --at vdd=1.62,1.8,1.98 \
+		--at vin=0.41,0.45 --out build/signoff/dr8_gm >> runs/dr8.txt 2>&1; cat runs/dr8.txt
 # offset budget: one offset run at tt a matched group, on the schematics of every cell
 # MEASURED="g400_uv=MEAN,THREE_SIGMA g100_uv=MEAN,THREE_SIGMA" skips the 10-sample mismatch run
 budget-patches:
