@@ -218,6 +218,31 @@ the diode and the plate drive's copy have an lvt cascode on ncas, so they share
 one drain voltage. The operating bench gives -0.42 to +0.61 % at the four
 corners (row ``plate_current``).
 
+Plate current over the supply
+-----------------------------
+
+At every corner the plate current rises with the supply, from -0.29 % at
+1.62 V to +0.69 % at 1.98 V at tt and from +0.32 to +1.45 % at ss_cold
+(``make dr8``, runs/dr8.txt; schematic, with the extracted core). Operating
+points of the operating bench's netlist at tt, 1.62 and 1.98 V, with device
+currents and node voltages printed, split the 0.98 % into two parts. The NMOS
+mirror from iref moves by 0.15 %: ncas climbs from 1.22 to 1.34 V with the
+supply, because its source, the lvt PMOS Mnc, is out of saturation at 1.62 V
+(the same cause as the gain at ss, 105 C, 1.98 V in the crossings below), so
+the iref diode's cascode goes into triode (18 mV across it at 1.98 V) and the
+plate drive's copy gets 44 mV more drain voltage than the diode. The 40:1 PMOS
+mirror moves by 0.83 %: its cascode gate pcg is a diode from the supply, so the
+mirror devices keep only about 0.36 V of source-drain voltage, near the edge of
+saturation, and the output's L = 0.5 cascode, whose drain sits at the plate's
+fixed 0.85 V, passes 14 mV of the supply's 0.36 V to the output device that
+the reference device does not see. Lengthening both cascodes to L = 1 and the
+pcg diode to L = 2 halved the slope at tt (-0.26 to +0.30 %) but left +0.68 to
++1.16 % at ss_cold, and an L = 2 mirror in 20 fingers moved the ratio by 2 to
+10 % through the kit's size bins; neither was kept. The fix is a cascode bias
+referred to the mirror's own source-drain voltage and a ncas source that keeps
+its saturation at 1.62 V; the row ``plate_current``, which the specification
+sets at the corners' own supplies, is met at all four.
+
 Common-mode feedback off by 20 to 60 mV
 ---------------------------------------
 

@@ -95,7 +95,13 @@ Findings of the first review
        near the plate's high terminal.
      - The operating bench prints GM1's and GM2's input common modes, the
        output common mode and Gm1/Gm2 in static phase 0 at every corner;
-       ``make dr8`` runs it at 1.62, 1.8 and 1.98 V (``runs/dr8.txt``).
+       ``make dr8`` runs it at 1.62, 1.8 and 1.98 V, then the block bench of
+       the drawn gm_core at the same corners and supplies with its inputs at
+       0.41 and 0.45 V, the range of common modes that the operating bench
+       prints, for Gm1 and Gm2 each (``runs/dr8.txt``, commit 52cdaa1): the
+       two pairs' common modes within 24 mV of each other, Gm1/Gm2 within
+       -0.60 to +0.04 % in the channel, and Gm1 and Gm2 from 0.259 mS
+       (ss_hot) to 0.334 mS (ff_cold).
    * - DR9
      - In a static phase nothing cancels the plate's 2 mV, so the noise and
        stability benches sit at twice full scale.
@@ -213,7 +219,10 @@ Findings of the review of the first circuit
      - minor
      - Unit-finger output mirror and a long, cascoded NMOS reference mirror
        (design notes, Plate current off by -2 to +5 %).
-     - Row ``plate_current`` (operating bench) at every corner.
+     - Row ``plate_current`` (operating bench) at every corner. Over the
+       supply the current still moves by about 1 % (``make dr8``); the cause
+       is in the design notes (Plate current over the supply) and the item
+       stays open.
    * - RV6
      - Output common mode 0.729 V at ss_hot.
      - minor
