@@ -3,12 +3,12 @@ Hall front end linearity bench, nine fields at gain 400 then nine at gain 100
 .param vdd=1.8
 
 * field point lengths
-* Each gain-400 point settles for 8 us before the measurement averages its last
-* 8 chopping periods (2 us). That is 7.4 loop time constants at tt (147 kHz) but
-* 5.3 at ss_hot (105 kHz); longer points do not fit the CI time. The gain-100
-* loop is four times faster, so its points are half as long.
-.param point400=10u
-.param point100=5u
+* Each point averages its last 4 chopping periods (1 us, two spinning periods).
+* A gain-400 point settles for 11 us before that, 7.3 loop time constants at
+* ss_hot (105.5 kHz); a gain-100 point settles for 3 us, 9 time constants there
+* (481 kHz).
+.param point400=12u
+.param point100=4u
 * extra time on the first point for start-up after en rises
 .param lead=5u
 
