@@ -121,7 +121,7 @@ startup-mismatch: all runs
 # linearity at ss_hot at two point lengths (design review DR10)
 dr10: all runs
 	-git describe --always --dirty > runs/dr10.txt; \
-	$(SIM) linearity --corner ss_hot --at point400=12e-6,18e-6 --out build/signoff/dr10 >> runs/dr10.txt 2>&1; cat runs/dr10.txt
+	$(SIM) linearity --corner ss_hot --at point400=12e-6,18e-6 --out build/signoff/dr10 -j 2 >> runs/dr10.txt 2>&1; cat runs/dr10.txt
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ff_hot_low,ss_hot_high,ss_hot_passives_low,ff_cold_passives_high,sf,fs
