@@ -76,7 +76,10 @@ drives 10 pF per side near 0.8 V of common mode.
 | Sequencer reset test | no unknown output | 0 |  |  |  | Icarus, H | met |
 | Residual offset, stretch (+/-20 uV), both gains | +/-20 uV | | | | | extracted core, H | missed (stretch row), -30.2 to +38.7 uV at the worst |
 | Output ripple, stretch | at most 150 mV | | | | | extracted core, H | missed (stretch row), up to 334 mV (ff_cold, one sample) |
-| Model gain, logic bench around the model, flow rows | | | | | | | not built (signoff/pending) |
+| Sequencer, worst setup slack, slow and fast cells, 5 % derate | at least 0 ns | 0.686 | | | | routed layout, F | met |
+| Sequencer, worst hold slack, slow and fast cells, 5 % derate | at least 0 ns | 0.166 | | | | routed layout, F | met |
+| Sequencer, routing and DRC violations | 0 | 0 | | | | routed layout, F | met |
+| Model gain, logic bench around the model | | | | | | | not built (signoff/pending) |
 
 Runs: H, the clean-clone run of `.ci/run` (`signoff run signoff/hall_fe.toml`
 and the other configurations) at commit f2bc6d9, on 8 cores with an empty
@@ -88,14 +91,16 @@ the rest is schematic with estimated wire loads. I, `make startup-mismatch`
 at commit f3f58c2 (runs/startup_mismatch.txt). `make crossings` at the same
 commit (runs/crossings.txt) found a gain-400 miss at ss, 105 C, 1.98 V (376.7)
 and common-mode margins of 22.6 to 58.5 degrees at three crossings; they are
-open (Design notes, Crossings).
+open (Design notes, Crossings). F, `make flow` and `signoff sim
+signoff/hall_fe.toml flow --corner tt` at commit cdb6054, which printed the same
+three figures; the routed layout is timed with OpenROAD's own extraction.
 
 The four sign-off corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, high resistors and
 capacitors), ss_cold (1.62 V, -40 C, high) and ff_cold (1.98 V, -40 C, low).
 gm_core and rstring are simulated from their drawn layouts (extracted,
 capacitance only, in the reduced view described below); every other cell is
-its schematic with junction areas and estimated wire loads. The model,
-logic-bench and flow rows have no bench yet. Rows still open are listed, with
+its schematic with junction areas and estimated wire loads. The model and
+logic-bench rows have no bench yet. Rows still open are listed, with
 their figures, in `signoff/pending`.
 
 The first stage keeps two current choppers at low-impedance nodes. Chopper A
@@ -130,6 +135,39 @@ string's inputs to the outputs, so its margins describe the product. Every
 bench takes the channel and its cells from one include, bench/channel.spice,
 through which signoff still supplies its own view of each cell.
 
+## Sequencer layout flow
+
+The sequencer is taken through the kit's stock OpenROAD flow on sky130hd, from
+rtl/sequencer.sv to a routed and filled GDS, by `make flow` (flow/run.py, with
+flow/config.mk and flow/constraint.sdc). The flow repairs timing at two
+corners, slow (ss, -40 C, 1.60 V) and fast (ff, -40 C, 1.95 V), with a hold
+margin of 0.1 ns. At 1.60 V the kit's ss cells are slower at -40 C than at
+100 C (one routed layout gave 0.69 ns of setup slack with the cold Liberty and
+1.17 ns with the hot one), so the cold Liberty is the slow corner. The routed design is then timed
+in one OpenROAD session with both corners, the flow's extracted parasitics and
+the SDC, which sets a 5 % early and late derate. The script prints
+`setup_slack_ns`, `hold_slack_ns` (worst over both corners, recovery and
+removal included) and `violations`, the sum of the detailed router's remaining
+violations, its antenna violations and the flow's KLayout DRC count. It exits
+non-zero when a flow step fails, when a report or figure is missing, or when
+`check_setup` reports anything, such as an unconstrained endpoint. Each run starts from an
+empty `build/flow/`. With two cores a run takes about 73 s of wall time and
+1.5 CPU minutes.
+
+The constraints describe a block whose outputs drive the switch drivers of the
+analog cells:
+
+| Item | Constraint |
+|---|---|
+| clk | 15.625 ns, 0.1 ns of uncertainty |
+| en | input delay 0.2 of the period (max) and 0.5 ns (min) from the rising edge, because the bias flops see its release at the falling edge |
+| range | asynchronous, bounded at 5 ns to the first synchroniser stage, no hold check |
+| outputs | settled within a quarter period of the edge that launches them (the falling edge for bias), 50 fF of load, 0.3 ns of transition at most |
+
+en is taken as driven by a register on the rising edge of clk, so its release
+is timed. If en is asynchronous to clk, the counter's release needs a reset
+synchroniser, which the RTL does not have.
+
 ## Commands
 
 The main job, the function bench at the typical corner, prints the field read
@@ -145,7 +183,8 @@ configuration in `signoff/`:
 `make all` builds the netlists of the xschem cells, the sequencer's Icarus
 build and the layouts of gm_core and rstring, which Magic draws from
 `layout/gm_core.tcl` and `layout/rstring.tcl` into `build/layout/` (`make
-layout`). `make png` renews their pictures in `doc/`. The floorplans and their
+layout`). `make flow` takes the sequencer through the OpenROAD flow
+(Sequencer layout flow). `make png` renews their pictures in `doc/`. The floorplans and their
 results are described in the document Layout of gm_core and rstring.
 
 The design-review runs are `make dr1` to `make dr6`, `make dr8` (common
@@ -168,5 +207,7 @@ failing item is on the list of open items in `signoff/pending`, which CI prints.
 ngspice 45 with XSPICE and its Icarus co-simulation, xschem with the SKY130
 symbols, Magic with the kit's sky130A technology, the klayout Python module
 (for the pictures only), Icarus Verilog, Python 3 with numpy, scipy and pytest, and the SKY130
-kit under `$PDK_ROOT`. `.ci/run` installs the Python packages and the Debian
+kit under `$PDK_ROOT`. The sequencer's flow needs OpenROAD-flow-scripts under
+`$FLOW_HOME` with OpenROAD, Yosys and KLayout on the path, and GNU time, under
+which the flow runs each step. `.ci/run` installs the Python packages and the Debian
 packages that the build uses.
