@@ -32,6 +32,9 @@ CASES = {"p400": (400, +1), "n400": (400, -1), "p100": (100, +1), "n100": (100, 
 WINDOWS = 3
 STOP_S = 2.15e-6
 
+# a change between the last two spinning periods under this share is settled
+SETTLED = 1e-4
+
 # model runs, far longer than the transistors', which costs little
 MODEL_SETTLE_US = 12.0
 MODEL_AVERAGE_US = 2.0
@@ -255,6 +258,8 @@ def settled(values, label):
     """Final value of three equally spaced samples of a first-order settling (Aitken's extrapolation)."""
     first, second, third = values
     step, next_step = second - first, third - second
+    if abs(next_step) <= SETTLED * abs(third):
+        return third
     if step == 0 or not 0 < next_step / step < 0.9:
         raise BenchError(f"{label} does not settle geometrically over the last spinning periods: {values}")
     return third - next_step ** 2 / (next_step - step)
