@@ -113,14 +113,15 @@ Findings of the first review
      - 4.4 us a point is 3 loop time constants at gain 400 at ss_hot, which
        leaves about 2 % of full scale on the first point.
      - minor
-     - At least 7 loop time constants a point. The gain-400 points settle for
-       8 us, 7.4 time constants at tt but 5.3 at ss_hot (105 kHz), because
-       longer points do not fit the CI time; the rule is listed as open.
-     - ``make dr10``: linearity at ss_hot with 10 and 16 us points, run at
-       commit bb495b9 (runs/dr10.txt, schematic with the extracted core):
-       0.0896 and 0.0133 %FS at gain 400, 0.0102 and 0.0080 %FS at gain 100;
-       the shorter points read about 0.076 %FS of settling, still far under
-       the 0.5 %FS limit. The 7-constant rule stays open.
+     - At least 7 loop time constants a point. Each point averages its last
+       4 chopping periods (two spinning periods); before that a gain-400 point
+       settles for 11 us, 7.3 time constants at ss_hot (105.5 kHz), and a
+       gain-100 point for 3 us, 9 time constants there (481 kHz).
+     - ``make dr10``: linearity at ss_hot with 12 and 18 us gain-400 points,
+       run at commit b7b8d5d (runs/dr10.txt, schematic with the extracted
+       core): 0.0230 and 0.0154 %FS at gain 400, 0.0161 and 0.0199 %FS at
+       gain 100, so under 0.01 %FS of the CI figure is settling. The earlier
+       10 us points (8 us of settling, 5.3 time constants) read 0.0896 %FS.
 
 Cases of the second review
 --------------------------
@@ -187,7 +188,12 @@ Findings of the review of the first circuit
        The rows are met at all four corners, -30.2 to +38.7 uV at the worst
        (ss_cold, 10 samples, schematic, commit 99bf51e).
      - The offset rows at every corner (``signoff run``); ``make
-       offset-budget`` records the budget by sensitivity.
+       offset-budget`` records the budget by sensitivity (runs/offset_budget.txt,
+       commit 7213f32, schematic): 26.2 uV at 3 sigma as a root sum over 32
+       groups at gain 400, against 35.9 uV measured over 10 samples at tt.
+       The largest terms are the PMOS cascodes (16.4 uV), the outer NMOS
+       cascodes (10.6 uV), GM1 and GM2 (10.2 uV each) and the common-mode
+       sink resistors (6.7 uV).
    * - RV2
      - 0.1 Mohm at the folding nodes and 0.32 Mohm under the PMOS cascodes,
        with 10 um2 lvt cascodes.
@@ -195,7 +201,10 @@ Findings of the review of the first circuit
      - No unchopped cascode sits over the folding node any more; the outer
        NMOS cascodes see the inner ones' output resistance and the PMOS
        cascodes (200 um2) see the long loads.
-     - ``make offset-budget`` (cascode lines).
+     - ``make offset-budget`` (cascode lines): 16.4 uV for the PMOS
+       cascodes and 10.6 uV for the outer NMOS cascodes at 3 sigma, down from
+       174 and 99 uV. The issue's aim of 10 uV each is not reached; the offset
+       rows are met at every corner.
    * - RV3
      - Gain 368.1 at ss_hot: the cascodes near triode at 105 C and a loop gain
        of 17.
