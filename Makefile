@@ -16,7 +16,7 @@ include mk/sequencer.mk
 include mk/flow.mk
 include mk/model.mk
 
-.PHONY: offset-samples startup-mismatch dr8 dr10 crossings all netlists layout reduced png function test pytest signoff clean speed dr1 dr2 dr3 dr4 dr5 dr6 budget-patches offset-budget
+.PHONY: datasheet-plots offset-samples startup-mismatch dr8 dr10 crossings all netlists layout reduced png function test pytest signoff clean speed dr1 dr2 dr3 dr4 dr5 dr6 budget-patches offset-budget
 
 all: netlists sequencer layout reduced
 
@@ -42,6 +42,10 @@ build/layout/%.gds: layout/%.tcl
 # pictures of the drawn cells for doc/, generated from the GDS
 png: layout
 	for cell in $(LAYOUTS); do $(KLAYOUT_PYTHON) tools/layout_png.py build/layout/$$cell.gds doc/$$cell.png || exit 1; done
+
+# the datasheet's plots, drawn from the records under runs/
+datasheet-plots:
+	$(PYTHON) tools/datasheet_plots.py
 
 # xschem exits 1 with no netlist where HOME has no .xschem
 build/xschem/%.spice: xschem/%.sch xschem/%.sym
