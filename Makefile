@@ -161,3 +161,5 @@ budget-patches:
 offset-budget: all runs budget-patches
 	$(PYTHON) tools/offset_budget.py --jobs 3 --record runs/offset_budget.txt --log runs/offset_budget.log \
 		$(foreach figure,$(MEASURED),--measured $(figure))
+
+include mk/model_records.mk

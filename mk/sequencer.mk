@@ -3,6 +3,8 @@ IVERILOG ?= iverilog
 VVP ?= vvp
 
 SEQUENCER_RTL := $(ROOT)/rtl/sequencer.sv
+MODEL_RTL := $(ROOT)/model/hall_fe_model.sv
+MODEL_PARAMS ?= $(ROOT)/tests/cases/model_params_tt.txt
 
 $(ROOT)/build/sequencer.vvp: $(SEQUENCER_RTL) $(ROOT)/rtl/sequencer_cosim.sv
 	mkdir -p $(dir $@)
@@ -16,7 +18,11 @@ $(ROOT)/build/tb_sequencer_reset.vvp: $(ROOT)/sim/tb_sequencer_reset.sv $(SEQUEN
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $^
 
-.PHONY: sequencer logic-bench logic-reset
+$(ROOT)/build/tb_hall_fe.vvp: $(ROOT)/sim/tb_hall_fe.sv $(SEQUENCER_RTL) $(MODEL_RTL) $(ROOT)/sim/loop_time.svh
+	mkdir -p $(dir $@)
+	$(IVERILOG) -g2012 -I $(ROOT)/sim -o $@ $(filter %.sv,$^)
+
+.PHONY: sequencer logic-bench logic-reset logic-model logic logic-build
 
 sequencer: $(ROOT)/build/sequencer.vvp
 
@@ -25,3 +31,11 @@ logic-bench: $(ROOT)/build/tb_sequencer.vvp
 
 logic-reset: $(ROOT)/build/tb_sequencer_reset.vvp
 	@$(VVP) -n $<
+
+logic-build: $(ROOT)/build/tb_sequencer_reset.vvp $(ROOT)/build/tb_hall_fe.vvp
+
+logic-model: $(ROOT)/build/tb_hall_fe.vvp $(MODEL_PARAMS)
+	@$(VVP) -n $< +model_params=$(MODEL_PARAMS)
+
+# reset test and the bench around the model, for the logic bench of signoff
+logic: logic-reset logic-model

@@ -196,6 +196,19 @@ block's shortest bench at the crossings of the ranges, and `make speed` the
 simulator's speed. These runs are too long for CI; each writes its record under
 `runs/`, failures included.
 
+The sequencer's bench around the real-number model (`sim/tb_hall_fe.sv`, `make
+logic-model`) checks the phase table, the non-overlap of the sense and bias
+gates, the slot-0 short, the range hand-over at k = 0, the reset state and the
+output's settling after every range change, with range moved at seeded random
+times, and prints the number of failed checks. `make logic` runs it after the
+reset test and is the logic bench of the sign-off. The long records on the
+model are `make model-transfer` (transfer curve, nonlinearity and clipping in
+each range), `make model-range` (range switching both ways), `make
+model-recovery` (recovery from twice full scale) and `make model-steps` (field
+steps and output ripple), or all four with `make model-records`. Each writes
+`runs/model_NAME.txt`, whose first line names the parameter file and commit,
+and the transfer, step and ripple data go beside it as CSV files.
+
 ## Sign-off
 
 The project needs `signoff`, the sign-off tool of the flow, on the path. Only
