@@ -142,6 +142,21 @@ def test_plate_sensitivity_from_the_parameter_file(tmp_path):
         records.plate_sensitivity(path)
 
 
+def test_ripple_of_a_known_triangle():
+    time = np.arange(0.0, 5000.0, 0.25)
+    chop = (np.mod(time, records.CHOP_NS) >= records.CHOP_NS / 2).astype(float)
+    phase = np.mod(time, records.CHOP_NS / 2) / (records.CHOP_NS / 2)
+    vd = 0.1 + 0.02 * np.where(chop > 0.5, 1 - 2 * phase, 2 * phase - 1)
+    wave = {"time": time, "vd": vd, "chop": chop}
+    peak, period_time, period_vd, period_chop = records.ripple(wave, 0.0, 4999.75)
+    assert peak == pytest.approx(0.04, rel=1e-3)
+    assert period_time[-1] - period_time[0] == pytest.approx(records.SPIN_NS - 0.25)
+    assert period_chop[0] == 0 and np.mod(period_time[0], records.CHOP_NS) == 0
+    assert period_vd.mean() == pytest.approx(0.0, abs=1e-12)
+    with pytest.raises(records.RecordError):
+        records.ripple(wave, 4000.0, 4999.75)
+
+
 # range switching
 
 def range_wave(first_range):

@@ -221,13 +221,17 @@ def step_figures(wave, label_of):
 
 
 def ripple(wave, start, end):
-    """Peak-to-peak output over the last two spinning periods before end, and one period of it."""
-    time, vd = wave["time"], wave["vd"]
+    """Peak-to-peak output over the last two spinning periods before end, and one period of it from a falling chop edge."""
+    time, vd, chop = wave["time"], wave["vd"], wave["chop"]
     inside = (time >= end - 2 * SPIN_NS) & (time <= end)
     if inside.sum() < 100 or end - 2 * SPIN_NS < start:
         raise RecordError(f"segment ending at {end:.0f} ns holds less than two spinning periods")
-    period = (time >= end - SPIN_NS) & (time <= end)
-    return vd[inside].max() - vd[inside].min(), time[period], vd[period] - vd[period].mean()
+    falling = time[1:][(chop[:-1] > 0.5) & (chop[1:] <= 0.5)]
+    falling = falling[(falling >= end - 2 * SPIN_NS) & (falling <= end - SPIN_NS)]
+    if not falling.size:
+        raise RecordError(f"no falling chop_out edge in the segment ending at {end:.0f} ns")
+    period = (time >= falling[0]) & (time < falling[0] + SPIN_NS)
+    return vd[inside].max() - vd[inside].min(), time[period], vd[period] - vd[period].mean(), chop[period]
 
 
 # records
@@ -315,11 +319,12 @@ def steps(args, header):
         held = segments(part["field"], part["time"])
         worst = 0.0
         for value, start, end in held:
-            peak, period_time, period_vd = ripple(part, start, end)
+            peak, period_time, period_vd, period_chop = ripple(part, start, end)
             worst = max(worst, peak)
         figures[f"g{gain}_ripple_mvpp"] = worst * 1e3
         keep = np.arange(0, period_time.size, 2)
-        ripple_rows += [(gain, t - period_time[0], v * 1e3) for t, v in zip(period_time[keep], period_vd[keep])]
+        ripple_rows += [(gain, t - period_time[0], int(c), v * 1e3)
+                        for t, v, c in zip(period_time[keep], period_vd[keep], period_chop[keep])]
 
         # step response on a 20 ns grid
         at = np.arange(part["time"][0] + CHOP_NS, part["time"][-1], 20.0)
@@ -331,7 +336,7 @@ def steps(args, header):
     write_csv(args.runs / "model_steps.csv", header,
               ["gain", "time_us", "field_mt", "vd_v", "vd_chop_average_v"], step_rows)
     write_csv(args.runs / "model_ripple.csv", header,
-              ["gain", "time_ns", "vd_minus_mean_mv"], ripple_rows)
+              ["gain", "time_ns", "chop_out", "vd_minus_mean_mv"], ripple_rows)
     return figures
 
 
@@ -348,7 +353,7 @@ NOTES = {
                 "settle as in the range record, from the field step",
     "steps": "field steps of 0.8 full scale; settle as in the range record; ripple: peak-to-peak differential "
              "output over the last 2 spinning periods of each step; data in model_steps.csv (20 ns grid) and "
-             "model_ripple.csv (one spinning period)",
+             "model_ripple.csv (one spinning period from a falling chop_out edge)",
 }
 
 
