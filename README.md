@@ -196,6 +196,18 @@ block's shortest bench at the crossings of the ranges, and `make speed` the
 simulator's speed. These runs are too long for CI; each writes its record under
 `runs/`, failures included.
 
+The real-number model, `model/hall_fe_model.sv`, is described in the
+document Real-number model. Its bench, `model` in signoff/hall_fe.toml
+(tools/model_bench.py), simulates gm_core, the string, the core in static
+phase 0 and the chopped channel at each corner, writes the model's parameters
+from those runs, runs the model in Icarus with the sequencer and prints the
+model's gain against the transistors' in both ranges. `make model-params`
+writes the parameters at tt into `tests/cases/model_params_tt.txt`, which the
+logic bench and the records below use. The datasheet is doc/datasheet.rst;
+`make offset-samples` records the offset of 10 mismatch samples at each
+corner and `make datasheet-plots` draws its plots from the records under
+`runs/`.
+
 The sequencer's bench around the real-number model (`sim/tb_hall_fe.sv`, `make
 logic-model`) checks the phase table, the non-overlap of the sense and bias
 gates, the slot-0 short, the range hand-over at k = 0, the reset state and the
