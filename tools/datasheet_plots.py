@@ -61,13 +61,11 @@ def offset(out):
     path = RUNS / "offset_samples.csv"
     rows = commented_csv(path)
     figure, axes = plt.subplots(figsize=SIZE)
-    for shift, (row_name, label, marker) in enumerate((("offset_g400", "gain 400", "o"),
-                                                       ("offset_g100", "gain 100", "s"))):
+    for shift, (name, label, marker) in enumerate((("g400_uv", "gain 400", "o"), ("g100_uv", "gain 100", "s"))):
         for index, corner in enumerate(CORNERS):
-            values = [float(row["value"]) for row in rows
-                      if row["row"] == row_name and re.fullmatch(rf"{corner} sample \d+", row["where"])]
+            values = column(rows, name, path, {"corner": corner})
             if len(values) != 10:
-                raise RecordError(f"{path}: {len(values)} samples of {row_name} at {corner}, 10 expected")
+                raise RecordError(f"{path}: {len(values)} samples of {name} at {corner}, 10 expected")
             x = index + (shift - 0.5) * 0.25 + np.linspace(-0.06, 0.06, len(values))
             axes.plot(x, values, marker, markersize=3, color=f"C{shift}",
                       label=label if index == 0 else None)
@@ -169,11 +167,14 @@ PLOTS = {"offset": offset, "noise": noise, "steps": steps, "ripple": ripple, "tr
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("plots", nargs="*", default=list(PLOTS), choices=list(PLOTS))
+    parser.add_argument("plots", nargs="*", help=f"some of {', '.join(PLOTS)} (default: all)")
     parser.add_argument("--out", type=Path, default=ROOT / "doc")
     args = parser.parse_args()
+    unknown = [name for name in args.plots if name not in PLOTS]
+    if unknown:
+        parser.error(f"no plot named {', '.join(unknown)}")
     failed = []
-    for name in args.plots:
+    for name in args.plots or list(PLOTS):
         try:
             PLOTS[name](args.out)
         except RecordError as error:
