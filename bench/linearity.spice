@@ -3,12 +3,12 @@ Hall front end linearity bench, nine fields at gain 400 then nine at gain 100
 .param vdd=1.8
 
 * field point lengths
-* Each point averages its last 4 chopping periods (1 us, two spinning periods).
+* Each point averages its last 2 chopping periods (0.5 us, one spinning period).
 * A gain-400 point settles for 11 us before that, 7.3 loop time constants at
 * ss_hot (105.5 kHz); a gain-100 point settles for 3 us, 9 time constants there
 * (481 kHz).
-.param point400=12u
-.param point100=4u
+.param point400=11.5u
+.param point100=3.5u
 * extra time on the first point for start-up after en rises
 .param lead=5u
 

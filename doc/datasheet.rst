@@ -138,3 +138,40 @@ temperature and passive corner:
      - 1.98 V
      - -40 C
      - low
+
+Sequencer
+---------
+
+The sequencer (``rtl/sequencer.sv``) counts a 5-bit k on clk. A spinning phase
+h = k[4:3] lasts 8 clocks (125 ns), so the four phases take 500 ns and the
+chopping period is 250 ns (4 MHz). Slot 0 of each phase is the clock of
+non-overlap, in which both GM inputs are shorted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Output
+     - Active
+   * - sense[h]
+     - slots 1 to 7 of phase h
+   * - fb400[h mod 2], fb100[h mod 2]
+     - slots 1 to 7 of phase h, in the selected range
+   * - shorted
+     - slot 0
+   * - bias[h]
+     - from the falling edge of clk in slot 0 of phase h to the falling edge
+       in slot 0 of phase h+1
+   * - chop_out
+     - h mod 2, changing at the rising edge that starts slot 0
+   * - range_s
+     - range through two flops, taken at k = 0 inside a shorted slot
+
+While en is low the counter stays at zero, sense[0] and bias[0] are on, the
+feedback follows range_s in its straight phase and nothing is chopped, so the
+amplifier sits closed in static phase 0. A change of the range pin reaches the
+feedback switches at the next k = 0, 2 to 34 clocks later.
+
+The sequencer is routed with the kit's stock OpenROAD flow on sky130hd
+(``make flow``), timed at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C,
+1.95 V) Liberty corners with a 5 % derate.
