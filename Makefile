@@ -16,7 +16,7 @@ include mk/sequencer.mk
 include mk/flow.mk
 include mk/model.mk
 
-.PHONY: datasheet-plots offset-samples startup-mismatch dr8 dr10 crossings all netlists layout reduced png function test pytest signoff clean speed dr1 dr2 dr3 dr4 dr5 dr6 budget-patches offset-budget
+.PHONY: offset-settling datasheet-plots offset-samples startup-mismatch dr8 dr10 crossings all netlists layout reduced png function test pytest signoff clean speed dr1 dr2 dr3 dr4 dr5 dr6 budget-patches offset-budget
 
 all: netlists sequencer layout reduced
 
@@ -136,6 +136,13 @@ offset-samples: all runs
 		log=$(OFFSET_SAMPLES)/$${corner}_sample_$$sample/post.log; \
 		echo "$$corner,$$sample,$$(sed -n 's/^g400_uv = //p' $$log),$$(sed -n 's/^g100_uv = //p' $$log),$$(sed -n 's/^ripple_mvpp = //p' $$log)"; \
 	done; done; } > runs/offset_samples.csv
+
+# offset at ss_cold, where the gain-400 part is still settling from the start, with the CI bench's
+# 10 us to the range change and with 14 us
+offset-settling: all runs
+	-git describe --always --dirty > runs/offset_settling.txt; \
+	$(SIM) offset --corner ss_cold --samples 10 --at range_at=10e-6,14e-6 -j 8 \
+		--out build/signoff/offset_settling >> runs/offset_settling.txt 2>&1; cat runs/offset_settling.txt
 
 # linearity at ss_hot at two point lengths (design review DR10)
 dr10: all runs

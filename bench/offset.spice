@@ -15,24 +15,26 @@ riref reference iref 5meg
 
 * clock, enable and range
 * The co-simulated sequencer starts once per ngspice process, with no reset and
-* no second instance, so both ranges share one run and range rises at 9 us.
-* Each range ends with 4 whole chopping periods (1 us, two spinning periods)
-* that the measurement averages, after 7.8 us of settling at gain 400 and 3 us
-* at gain 100.
+* no second instance, so both ranges share one run and range rises at
+* range_at. Each range ends with 8 whole chopping periods (2 us) that the
+* measurement averages.
+.param range_at=10u
 vclock clock_source 0 pulse(0 {vdd} 5n 0.2n 0.2n 7.6125n 15.625n)
 rclock clock_source clk 50
 venable enable_source 0 pwl(0 0 0.2u 0 0.201u {vdd})
 renable enable_source en 1k
-vrange range_source 0 pwl(0 0 9u 0 9.001u {vdd})
+vrange range_source 0 pwl(0 0 {range_at} 0 {range_at+1n} {vdd})
 rrange range_source range 1k
 
 * field in mT
-vfield bfield 0 pwl(0 0 13u 0)
+vfield bfield 0 pwl(0 0 {range_at+4.5u} 0)
 
 xdut vdd 0 clk en range iref pa pb pc pd outp outn hall_fe
 xplate pa pb pc pd bfield hall_plate
 cloadp outp 0 10p
 cloadn outn 0 10p
+
+.tran 1n {range_at+4.5u}
 
 .control
 set num_threads=1
@@ -43,7 +45,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=15
 save vdd range bfield outp outn xdut.chop
-tran 1n 13u
+run
 
 let b = v(bfield)
 let vd = v(outp) - v(outn)
