@@ -24,6 +24,9 @@ vrange range_source 0 pwl(0 0 22u 0 22.001u {vdd})
 rrange range_source range 1k
 
 * field in mT
+* Each level lasts 10 us and the measurement averages its last 4 chopping
+* periods (1 us), so a gain-400 level settles for 9 us, 6 loop time constants
+* at ss_hot.
 vfield bfield 0 pwl(0 12.5 12u 12.5 12.01u -12.5 22u -12.5 22.01u 50 32u 50 32.01u -50 42u -50)
 
 xdut vdd 0 clk en range iref pa pb pc pd outp outn hall_fe

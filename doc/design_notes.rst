@@ -347,3 +347,33 @@ ff, 105 C, 1.62 V with low resistors and capacitors, 42.1 degrees at ss, 105 C
 with low passives and 58.5 degrees at fs, 27 C, against 89 to 114 degrees at
 the sign-off corners; this is design review RC2 and RC7, still open. Both stay
 in the open items.
+
+Gain and offset benches still settling in their windows
+-------------------------------------------------------
+
+The gain bench averaged the last 16 chopping periods (4 us) of each 10 us
+field level, so a gain-400 level had only 6 us, 4 loop time constants at
+ss_hot (105.5 kHz), to settle before its window. Measured again from the
+waveforms of the clean-clone CI run at commit 9eb0079, the gain at gain 400
+at ss_hot is 397.0 over 16 periods, 399.8 over 8, 400.4 over 4 and 400.7 over
+2, while the model bench's transistor run, extrapolated to its settled value,
+gives 401.8; tt moves from 401.6 to 402.3 and gain 100 by under 0.01 %. The
+bench now averages 4 periods, which leaves 9 us, 6 time constants, and no
+extra simulated time.
+
+The offset bench has the same cause at ss_cold. Sample 7 of the clean-clone
+run's offset at ss_cold, averaged a chopping period at a time, still moves from
+-25 to -17 uV across the gain-400 window (8 to 10 us), because the channel
+starts from its static phase with the outputs at the rail and recovers with a
+time constant of about 1.1 us there. Averaging 4 periods in place of 8 moved
+that sample from -18.0 to -23.6 uV and the corner's 3 sigma figure from
+38.7 to 48.6 uV (``make offset-samples`` at commit 14932b6, a change that was
+withdrawn). ``make offset-settling`` runs the ss_cold offset with the range
+change at 10 us, as in CI, and at 14 us (runs/offset_settling.txt, commit
+2a2d4ab): the gain-400 figure, mean +/- 3 sigma of the 10 samples, is -30.2 to
++38.7 uV at 10 us and -22.1 to +33.9 uV at 14 us, and the gain-100 figure
+-23.6 to +34.0 and -23.3 to +33.1 uV. The CI figure at ss_cold therefore
+carries up to about 8 uV of start-up residue and reads high; a longer bench
+does not fit the CI time, so the bench keeps 10 us and the record stands
+beside it.
+
