@@ -175,3 +175,36 @@ feedback switches at the next k = 0, 2 to 34 clocks later.
 The sequencer is routed with the kit's stock OpenROAD flow on sky130hd
 (``make flow``), timed at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C,
 1.95 V) Liberty corners with a 5 % derate.
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from ngspice runs of the transistor-level channel in
+which gm_core and rstring are extracted from their layouts (capacitance only,
+reduced view) and every other cell is its schematic with junction areas and
+estimated wire loads. The runs are:
+
+- K: the clean-clone run of ``.ci/run`` at commit 9eb0079 (``signoff run`` on
+  every configuration), which ended with SIGNOFF PASS for hall_fe, gm_core and
+  rstring;
+- L: ``make offset-samples`` at commit OFFSETCOMMIT (``runs/offset_samples.csv``),
+  10 fixed-seed mismatch samples at each corner, with the offset bench's
+  measurement window of 4 chopping periods;
+- M: ``signoff sim signoff/hall_fe.toml linearity`` at the four corners at
+  commit OFFSETCOMMIT, with points of 11.5 us (gain 400) and 3.5 us (gain 100).
+
+Offsets are referred to the plate's sense terminals. Offset rows give the mean
+plus and minus 3 sigma of the 10 samples, the form in which the specification
+sets them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 10 10 10 10 12
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Run
