@@ -187,11 +187,10 @@ estimated wire loads. The runs are:
 - K: the clean-clone run of ``.ci/run`` at commit 9eb0079 (``signoff run`` on
   every configuration), which ended with SIGNOFF PASS for hall_fe, gm_core and
   rstring;
-- L: ``make offset-samples`` at commit OFFSETCOMMIT (``runs/offset_samples.csv``),
-  10 fixed-seed mismatch samples at each corner, with the offset bench's
-  measurement window of 4 chopping periods;
+- L: ``make offset-samples`` at commit 2589323 (``runs/offset_samples.csv``),
+  10 fixed-seed mismatch samples at each corner;
 - M: ``signoff sim signoff/hall_fe.toml linearity`` at the four corners at
-  commit OFFSETCOMMIT, with points of 11.5 us (gain 400) and 3.5 us (gain 100).
+  commit 14932b6, with points of 11.5 us (gain 400) and 3.5 us (gain 100).
 
 Offsets are referred to the plate's sense terminals. Offset rows give the mean
 plus and minus 3 sigma of the 10 samples, the form in which the specification
@@ -208,3 +207,285 @@ sets them.
      - ss_cold
      - ff_cold
      - Run
+   * - Field read back at +/-10 mT, gain 400 (mT)
+     - 9 to 11
+     - 10.21
+     - 10.10
+     - 10.19
+     - 10.19
+     - K
+   * - Gain, gain 400
+     - 392 to 408
+     - 402.3
+     - 400.4
+     - 403.0
+     - 402.2
+     - K*
+   * - Gain, gain 100
+     - 98 to 102
+     - 100.73
+     - 100.88
+     - 100.87
+     - 100.60
+     - K*
+   * - Residual offset, gain 400, mean +/- 3 sigma (uV)
+     - +/-40
+     - -15.5 to +26.1
+     - -23.4 to +35.4
+     - -30.2 to +38.7
+     - -15.0 to +25.5
+     - L
+   * - Residual offset, gain 100, mean +/- 3 sigma (uV)
+     - +/-40
+     - -17.3 to +26.1
+     - -23.9 to +35.1
+     - -23.6 to +34.0
+     - -17.3 to +25.4
+     - L
+   * - Output chopping ripple, largest of 10 samples (mV peak to peak)
+     - stretch, at most 150
+     - 231
+     - 157
+     - 297
+     - 334
+     - L
+   * - -3 dB bandwidth, gain 400 (kHz)
+     - at least 100
+     - 147.9
+     - 105.5
+     - 145.8
+     - 199.3
+     - K
+   * - -3 dB bandwidth, gain 100 (kHz)
+     - at least 400
+     - 691
+     - 481
+     - 660
+     - 941
+     - K
+   * - Nonlinearity, gain 400 (%FS)
+     - at most 0.5
+     - 0.018
+     - 0.028
+     - 0.016
+     - 0.035
+     - M
+   * - Nonlinearity, gain 100 (%FS)
+     - at most 0.5
+     - 0.007
+     - 0.027
+     - 0.006
+     - 0.010
+     - M
+   * - Input noise at 4 MHz, gain 400 (nV/rtHz), estimate from .noise, unchopped, one phase
+     - at most 30
+     - 23.0
+     - 27.8
+     - 19.0
+     - 18.9
+     - K
+   * - Input noise at 4 MHz, gain 100 (nV/rtHz), estimate as above
+     - at most 30
+     - 23.0
+     - 27.8
+     - 19.0
+     - 18.9
+     - K
+   * - Output common mode (V)
+     - 0.75 to 0.85
+     - 0.817
+     - 0.804
+     - 0.789
+     - 0.811
+     - K
+   * - Phase margin, gain 400, one static phase (deg)
+     - at least 60
+     - 86.9
+     - 87.3
+     - 87.6
+     - 86.7
+     - K
+   * - Phase margin, gain 100, one static phase (deg)
+     - at least 60
+     - 77.8
+     - 79.0
+     - 80.3
+     - 77.0
+     - K
+   * - Phase margin, output common mode (deg)
+     - at least 60
+     - 92.1
+     - 89.3
+     - 114.0
+     - 104.8
+     - K
+   * - Start-up, from the supply ramp's end (us)
+     - at most 25
+     - 4.65
+     - 6.25
+     - 4.63
+     - 3.42
+     - K
+   * - Plate current against 40 x iref (%)
+     - -1 to +1
+     - 0.26
+     - 0.61
+     - 0.32
+     - -0.42
+     - K
+   * - Model gain against the transistors, gain 400 (%)
+     - -1 to +1
+     - 0.18
+     - 0.43
+     - 0.03
+     - 0.13
+     - K
+   * - Model gain against the transistors, gain 100 (%)
+     - -1 to +1
+     - 0.07
+     - 0.14
+     - -0.04
+     - 0.07
+     - K
+   * - Supply current, plate bias included (mA)
+     - at most 2.2
+     - 1.510
+     -
+     -
+     -
+     - K
+
+K* is run K's gain waveforms measured again over the last 4 chopping periods of
+each field level, the window that the gain bench now uses (run K's own
+figures, over 16 periods, read 401.6, 397.0, 402.3 and 402.1 at gain 400,
+because the levels had not settled; design notes, Gain and offset benches
+still settling in their windows). At ss_cold the offset bench's gain-400
+window still carries start-up residue: with 4 us more of settling the figure
+is -22.1 to +33.9 uV in place of -30.2 to +38.7 uV (``make offset-settling``,
+runs/offset_settling.txt).
+
+The stretch rows of the specification are not met: the offset is within
++/-20 uV at no corner (+38.7 uV at the worst, run L) and the differential
+chopping ripple reaches 334 mV peak to peak in one sample (run L) against
+150 mV. The ripple is the chopped offset of the plate and of the first stage,
+integrated over half a chopping period, so it grows with the sample's
+mismatch.
+
+Sequencer timing, from the routed sequencer (``make flow``, run K), has a
+worst setup slack of 0.686 ns and a worst hold slack of 0.166 ns over the slow
+and fast corners with a 5 % derate, and no routing or DRC violation. The
+sequencer's bench around the real-number model and its reset test in Icarus
+report no failed check and no unknown output (run K).
+
+Real-number model
+-----------------
+
+``model/hall_fe_model.sv`` is a real-number SystemVerilog model of the channel
+for Icarus, driven by the sequencer's outputs. It carries the spinning plate,
+GM1 and GM2, the folded-cascode integrator, the output pole, the string's taps
+in each range, the chopped offset as triangular ripple, the residual offset
+and clipping at the supply. Its parameters come from the model bench, which
+simulates the transistor-level blocks at the same corner (Gm1 and Gm2 of
+gm_core, the string's two ratios, the open-loop gain and gain-bandwidth of the
+core in static phase 0, the core's offset and the chopped channel). The model
+and its parameters are described in the document Real-number model. Its gain
+agrees with the transistors within 0.44 % at every corner (run K, rows above).
+The model has no noise, no mismatch and no nonlinearity other than clipping.
+
+The long records are made on the model with the parameters at tt
+(``tests/cases/model_params_tt.txt``, from ``make model-params``) and kept under
+``runs/`` (``make model-records``, commits c316c21 and cf4add9):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Record (model)
+     - Gain 400
+     - Gain 100
+   * - Nonlinearity over full scale, 101 fields over twice full scale
+     - 0.0005 %FS
+     - 0.0004 %FS
+   * - Output at twice full scale (differential)
+     - -0.813 / +0.820 V
+     - -0.815 / +0.817 V
+   * - Settling to 0.4 mV after a range change into this range
+     - 6.37 us
+     - 1.77 us
+   * - Recovery from twice full scale
+     - 7.80 us
+     - 1.71 us
+   * - Field step, 10 to 90 % time
+     - 2.27 us
+     - 0.52 us
+   * - Output ripple, peak to peak (plate offset only)
+     - 54.2 mV
+     - 58.0 mV
+
+The model clips only at the supply, so it shows no clipping at twice full scale
+and its recovery from overload is a linear step; the transistors' output stage
+is not modelled there. A range change reaches the feedback switches 279 to
+387 ns after the pin moves in these records, at the next k = 0.
+
+Layout
+------
+
+gm_core (GM1 and GM2 as 16 interleaved unit devices in a common-centroid array
+with dummies, 100 um by 76 um) and rstring (230 res_high_po units with the RG
+units at the centroid, 135 um by 169 um) are drawn by Magic Tcl scripts and
+pass Magic's and the kit's KLayout DRC with no error and LVS (run K). Their
+block rows hold on the extracted netlists at tt, ss_hot and ff_cold: Gm1/Gm2
+within 0 %, and the string's ratios within +0.02 to +0.18 % of 400 and 100
+(run K). The document Layout of gm_core and rstring gives the floorplans.
+
+.. image:: gm_core.png
+   :width: 45 %
+
+.. image:: rstring.png
+   :width: 45 %
+
+Open items
+----------
+
+These items are not met or not built, and are printed by CI from
+``signoff/pending``:
+
+- Crossings beyond the four corners (``make crossings``): the gain at gain 400
+  is 376.7 at ss, 105 C, 1.98 V, where the outer NMOS cascodes leave
+  saturation, and the common-mode phase margin is 22.6 degrees at ff, 105 C,
+  1.62 V with low passives, 42.1 degrees at ss, 105 C with low passives and
+  58.5 degrees at fs, 27 C.
+- The plate current follows the supply by up to about 1 % over 1.62 to 1.98 V
+  (``make dr8``), though it holds within 1 % at the four corners.
+- The offset budget puts the PMOS cascodes at 16.4 uV and the outer NMOS
+  cascodes at 10.6 uV at 3 sigma (``make offset-budget``).
+- On entry to reset the sequencer switches bias and sense at the same instant.
+
+Plots
+-----
+
+.. image:: datasheet_transfer.png
+
+The transfer curve in both ranges over twice full scale and its deviation from
+a line fitted over full scale (model, parameters at tt).
+
+.. image:: datasheet_steps.png
+
+Field steps in both ranges, the output averaged over each chopping period
+(model, parameters at tt).
+
+.. image:: datasheet_ripple.png
+
+The differential output ripple over one spinning period at zero field, with
+only the plate's offset chopped (model, parameters at tt).
+
+.. image:: datasheet_offset.png
+
+The residual offset of the 10 mismatch samples at each corner in both ranges
+(run L), against the +/-40 uV limit.
+
+.. image:: datasheet_noise.png
+
+The largest input-referred noise contributions at 4 MHz, gain 400, ss_hot
+(``make dr4`` at commit 16f02db, an estimate from .noise on the unchopped chain
+in static phase 0; gm_core's devices carry their extracted names).

@@ -114,7 +114,7 @@ Findings of the first review
        leaves about 2 % of full scale on the first point.
      - minor
      - At least 7 loop time constants a point. Each point averages its last
-       4 chopping periods (two spinning periods); before that a gain-400 point
+       2 chopping periods (one spinning period); before that a gain-400 point
        settles for 11 us, 7.3 time constants at ss_hot (105.5 kHz), and a
        gain-100 point for 3 us, 9 time constants there (481 kHz).
      - ``make dr10``: linearity at ss_hot with 12 and 18 us gain-400 points,
@@ -355,7 +355,7 @@ Recorded runs
 -------------
 
 Each record is in ``runs/`` under the target's name and names the commit that it
-ran. All are schematic simulations.
+ran.
 
 .. list-table::
    :header-rows: 1
@@ -392,13 +392,35 @@ ran. All are schematic simulations.
    * - ``make dr6``
      - bandwidth at ss_hot
      - 111 kHz at gain 400 and 470 kHz at gain 100, both met (commit 781c5f7)
-   * - ``signoff run``
-     - every row at the four corners, offset over 10 mismatch samples
-     - met at tt but for offset; open at ss_hot: function (8.94 mT), gain 400
-       (368), output common mode (0.729 V); offset open at every corner
-       (3 sigma about +/-150 to +/-300 uV), all listed in ``signoff/pending``
-       (commit dbc3acd)
+   * - ``make dr8``
+     - operating point in static phase 0 at 1.62, 1.8 and 1.98 V at every
+       corner, then gm_core alone over the pairs' common-mode range
+     - common modes within 24 mV, Gm1/Gm2 within -0.60 to +0.04 %, plate
+       current -1.32 to +1.84 % over the supply (commit 52cdaa1)
+   * - ``make dr10``
+     - linearity at ss_hot with 12 and 18 us gain-400 points
+     - 0.0230 and 0.0154 %FS (commit b7b8d5d)
+   * - ``make offset-budget``
+     - offset at tt, mismatch off, one shifted element in each of 32 groups
+     - 26.2 uV root sum at 3 sigma against 35.9 uV measured (commit 7213f32)
+   * - ``make offset-settling``
+     - offset at ss_cold, 10 samples, range change at 10 and 14 us
+     - -30.2 to +38.7 and -22.1 to +33.9 uV at gain 400 (commit 2a2d4ab)
+   * - ``make offset-samples``
+     - offset at every corner, 10 samples, the per-sample figures kept
+     - -30.2 to +38.7 uV at the worst (commit 2589323)
+   * - ``make startup-mismatch``
+     - start-up with 10 samples at ss_cold and ff_cold
+     - 3.35 to 5.02 us (commit f3f58c2)
+   * - ``make crossings``
+     - each block's shortest bench at six crossings of the ranges
+     - gain 376.7 at ss, 105 C, 1.98 V; common-mode margin 22.6 to 58.5
+       degrees at three crossings; the rest held (commit f3f58c2)
+   * - ``signoff run`` (clean-clone ``.ci/run``)
+     - every row at the four corners, offset over 10 mismatch samples, the
+       model, logic and flow rows and the three planted faults
+     - every row met and every fault caught, SIGNOFF PASS (commit 9eb0079)
 
-The residual offset with mismatch is far over the budget of the plan (about
-18 uV as a root sum). Its causes are not yet found; the mismatch work that follows
-this first cut starts there.
+The records dr1 to dr6 above are of the circuit at the commits they name; the
+later rows are of the present circuit. Records made after the first cut are
+of the schematic with the extracted gm_core and rstring.

@@ -54,60 +54,66 @@ drives 10 pF per side near 0.8 V of common mode.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | View, run | Status |
 |---|---|---|---|---|---|---|---|
-| Field read back at +/-10 mT, gain 400 | 9 to 11 mT | 10.21 | 10.10 | 10.19 | 10.19 | extracted core, H | met |
-| Output common mode (project row) | 0.75 to 0.85 V | 0.817 | 0.804 | 0.789 | 0.811 | extracted core, H | met |
-| Gain, gain 400 | 392 to 408 | 401.6 | 397.0 | 402.3 | 402.1 | extracted core, H | met |
-| Gain, gain 100 | 98 to 102 | 100.72 | 100.88 | 100.87 | 100.59 | extracted core, H | met |
-| Residual offset, mean +/- 3 sigma of 10 samples, gain 400 | +/-40 uV | -15.5 to +26.1 | -23.4 to +35.4 | -30.2 to +38.7 | -15.0 to +25.5 | extracted core, G and H | met |
-| Residual offset, mean +/- 3 sigma of 10 samples, gain 100 | +/-40 uV | -17.3 to +26.1 | -23.9 to +35.1 | -23.6 to +34.0 | -17.3 to +25.4 | extracted core, G and H | met |
-| Bandwidth, gain 400 | at least 100 kHz | 147.9 | 105.5 | 145.8 | 199.3 | extracted core, H | met |
-| Bandwidth, gain 100 | at least 400 kHz | 691 | 481 | 660 | 941 | extracted core, H | met |
-| Nonlinearity, gain 400 | at most 0.5 %FS | 0.028 | 0.090 | 0.030 | 0.046 | extracted core, H | met |
-| Nonlinearity, gain 100 | at most 0.5 %FS | 0.0026 | 0.0102 | 0.0026 | 0.0108 | extracted core, H | met |
-| Input noise at 4 MHz, gain 400 (estimate from .noise, unchopped, one phase) | at most 30 nV/rtHz | 23.0 | 27.8 | 19.0 | 18.9 | extracted core, H | met |
-| Input noise at 4 MHz, gain 100 (estimate from .noise, unchopped, one phase) | at most 30 nV/rtHz | 23.0 | 27.8 | 19.0 | 18.9 | extracted core, H | met |
-| Supply current | at most 2.2 mA | 1.510 |  |  |  | extracted core, H | met |
-| Phase margin, gain 400 | at least 60 deg | 86.9 | 87.3 | 87.6 | 86.7 | extracted core, H | met |
-| Phase margin, gain 100 | at least 60 deg | 77.8 | 79.0 | 80.3 | 77.0 | extracted core, H | met |
-| Phase margin, common mode | at least 60 deg | 92.1 | 89.3 | 114.0 | 104.8 | extracted core, H | met |
-| Plate current against 40 x iref (project row) | +/-1 % | +0.26 | +0.61 | +0.32 | -0.42 | extracted core, H | met |
-| Start-up, from 0 V and from both outputs at the supply | at most 25 us | 4.65 | 6.25 | 4.63 | 3.42 | extracted core, H | met |
-| Start-up with mismatch, 10 samples (project row, make startup-mismatch) | at most 25 us | | | 4.48 to 5.02 | 3.35 to 4.02 | extracted core, I | met |
-| Sequencer reset test | no unknown output | 0 |  |  |  | Icarus, H | met |
-| Residual offset, stretch (+/-20 uV), both gains | +/-20 uV | | | | | extracted core, H | missed (stretch row), -30.2 to +38.7 uV at the worst |
-| Output ripple, stretch | at most 150 mV | | | | | extracted core, H | missed (stretch row), up to 334 mV (ff_cold, one sample) |
-| Sequencer, worst setup slack, slow and fast cells, 5 % derate | at least 0 ns | 0.686 | | | | routed layout, F | met |
-| Sequencer, worst hold slack, slow and fast cells, 5 % derate | at least 0 ns | 0.166 | | | | routed layout, F | met |
-| Sequencer, routing and DRC violations | 0 | 0 | | | | routed layout, F | met |
-| Model gain, logic bench around the model | | | | | | | not built (signoff/pending) |
+| Field read back at +/-10 mT, gain 400 | 9 to 11 mT | 10.21 | 10.10 | 10.19 | 10.19 | extracted core, K | met |
+| Output common mode (project row) | 0.75 to 0.85 V | 0.817 | 0.804 | 0.789 | 0.811 | extracted core, K | met |
+| Gain, gain 400 | 392 to 408 | 402.3 | 400.4 | 403.0 | 402.2 | extracted core, K* | met |
+| Gain, gain 100 | 98 to 102 | 100.73 | 100.88 | 100.87 | 100.60 | extracted core, K* | met |
+| Residual offset, mean +/- 3 sigma of 10 samples, gain 400 | +/-40 uV | -15.5 to +26.1 | -23.4 to +35.4 | -30.2 to +38.7 | -15.0 to +25.5 | extracted core, L | met |
+| Residual offset, mean +/- 3 sigma of 10 samples, gain 100 | +/-40 uV | -17.3 to +26.1 | -23.9 to +35.1 | -23.6 to +34.0 | -17.3 to +25.4 | extracted core, L | met |
+| Bandwidth, gain 400 | at least 100 kHz | 147.9 | 105.5 | 145.8 | 199.3 | extracted core, K | met |
+| Bandwidth, gain 100 | at least 400 kHz | 691 | 481 | 660 | 941 | extracted core, K | met |
+| Nonlinearity, gain 400 | at most 0.5 %FS | 0.018 | 0.028 | 0.016 | 0.035 | extracted core, M | met |
+| Nonlinearity, gain 100 | at most 0.5 %FS | 0.007 | 0.027 | 0.006 | 0.010 | extracted core, M | met |
+| Input noise at 4 MHz, gain 400 (estimate from .noise, unchopped, one phase) | at most 30 nV/rtHz | 23.0 | 27.8 | 19.0 | 18.9 | extracted core, K | met |
+| Input noise at 4 MHz, gain 100 (estimate from .noise, unchopped, one phase) | at most 30 nV/rtHz | 23.0 | 27.8 | 19.0 | 18.9 | extracted core, K | met |
+| Supply current | at most 2.2 mA | 1.510 |  |  |  | extracted core, K | met |
+| Phase margin, gain 400 | at least 60 deg | 86.9 | 87.3 | 87.6 | 86.7 | extracted core, K | met |
+| Phase margin, gain 100 | at least 60 deg | 77.8 | 79.0 | 80.3 | 77.0 | extracted core, K | met |
+| Phase margin, common mode | at least 60 deg | 92.1 | 89.3 | 114.0 | 104.8 | extracted core, K | met |
+| Plate current against 40 x iref (project row) | +/-1 % | +0.26 | +0.61 | +0.32 | -0.42 | extracted core, K | met |
+| Start-up, from 0 V and from both outputs at the supply | at most 25 us | 4.65 | 6.25 | 4.63 | 3.42 | extracted core, K | met |
+| Start-up with mismatch, 10 samples (project record, make startup-mismatch) | at most 25 us | | | 4.48 to 5.02 | 3.35 to 4.02 | extracted core, I | met |
+| Model gain against the transistors, gain 400 | +/-1 % | +0.18 | +0.43 | +0.03 | +0.13 | model and extracted core, K | met |
+| Model gain against the transistors, gain 100 | +/-1 % | +0.07 | +0.14 | -0.04 | +0.07 | model and extracted core, K | met |
+| Sequencer bench around the model, failed checks | 0 | 0 |  |  |  | Icarus, K | met |
+| Sequencer reset test, unknown outputs | 0 | 0 |  |  |  | Icarus, K | met |
+| Routed sequencer, worst setup slack, slow and fast, 5 % derate | at least 0 ns | 0.686 |  |  |  | OpenROAD flow, K | met |
+| Routed sequencer, worst hold slack | at least 0 ns | 0.166 |  |  |  | OpenROAD flow, K | met |
+| Routed sequencer, routing and DRC violations | 0 | 0 |  |  |  | OpenROAD flow, K | met |
+| Residual offset, stretch (+/-20 uV), both gains | +/-20 uV | | | | | extracted core, L | missed (stretch row), -30.2 to +38.7 uV at the worst |
+| Output ripple, stretch | at most 150 mV | | | | | extracted core, L | missed (stretch row), up to 334 mV (ff_cold, one sample) |
 
-Runs: H, the clean-clone run of `.ci/run` (`signoff run signoff/hall_fe.toml`
-and the other configurations) at commit f2bc6d9, on 8 cores with an empty
-HOME, which exited 0; G, `signoff sim ... offset` (10 samples) at each corner
-at commit 99bf51e, the same circuit, whose mean +/- 3 sigma range the table
-gives (run H prints only the worst side, and agrees with it). The extracted
-core is gm_core and rstring from their layouts (capacitance only, reduced view);
-the rest is schematic with estimated wire loads. I, `make startup-mismatch`
-at commit f3f58c2 (runs/startup_mismatch.txt). `make crossings` at the same
-commit (runs/crossings.txt) found a gain-400 miss at ss, 105 C, 1.98 V (376.7)
-and common-mode margins of 22.6 to 58.5 degrees at three crossings; they are
-open (Design notes, Crossings). F, `make flow` and `signoff sim
-signoff/hall_fe.toml flow --corner tt` at commit cdb6054, which printed the same
-three figures; the routed layout is timed with OpenROAD's own extraction.
+Runs: K, the clean-clone run of `.ci/run` at commit 9eb0079 on 8 cores with
+an empty HOME, which ended with SIGNOFF PASS for hall_fe, gm_core and rstring
+(1637 s of wall time, 179.3 CPU minutes). K*, run K's gain waveforms measured
+again with the 4-chopping-period window that the gain bench now averages
+(run K's own figures, over 16 periods, were 401.6, 397.0, 402.3 and 402.1 at
+gain 400; see Design notes, Gain and offset benches still settling in their
+windows). L, `make offset-samples` at commit 2589323
+(runs/offset_samples.csv), with the offset bench of the final commit. M,
+`signoff sim signoff/hall_fe.toml linearity` at the four corners at commit
+14932b6, with the linearity bench of the final commit. I, `make
+startup-mismatch` at commit f3f58c2 (runs/startup_mismatch.txt). The extracted
+core is gm_core and rstring from their layouts (capacitance only, reduced
+view); the rest is schematic with estimated wire loads. The model rows compare
+the real-number model with a transistor run of the same bench.
 
 The four sign-off corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, high resistors and
 capacitors), ss_cold (1.62 V, -40 C, high) and ff_cold (1.98 V, -40 C, low).
 gm_core and rstring are simulated from their drawn layouts (extracted,
 capacitance only, in the reduced view described below); every other cell is
-its schematic with junction areas and estimated wire loads. The model and
-logic-bench rows have no bench yet. Rows still open are listed, with
-their figures, in `signoff/pending`.
+its schematic with junction areas and estimated wire loads. Every row of the
+specification is built and met; the items still open (crossings beyond the
+four corners, the plate current over the supply, two offset terms of the
+budget and the sequencer's entry to reset) are listed, with their figures, in
+`signoff/pending`. The datasheet (doc/datasheet.rst) gives the same figures as
+a reference manual.
 
 The first stage keeps two current choppers at low-impedance nodes. Chopper A
 sits between an inner NMOS cascode, which it chops, and an outer one, whose
 source sees the inner cascode's output resistance of a few megohm, and chopper
 B sits at the PMOS cascode sources over long loads. The residual offset rows
-are met at all four corners (run G). The design notes (Design notes, sections
+are met at all four corners (run L). The design notes (Design notes, sections
 from Unchopped cascodes set the residual offset on) give the steps, the
 attempts and the operating points behind them.
 
@@ -119,15 +125,12 @@ runs/speed.txt) and moved no figure at tt by more than 1.8% of its limit window
 Magic's extraction (`make reduced`, tools/reduce_extraction.py): coupling
 capacitors under 10 fF go to ground at both ends and shorted dummies are
 dropped, which took the supply bench from 223 to 134 CPU seconds (116 with the
-schematics) at the same supply current. The last clean-clone run of `.ci/run`, at commit 2fe0b05 on 8 cores with an
-empty HOME, exited 0 after 1456 s of wall time and 154.6 CPU minutes (152.6
-user, 2.0 system, from the shell's `times`, which `.ci/run` prints at its end),
-with every figure equal to run H's; run H itself took 1710 s and 175.5 CPU
-minutes. Both are under the 30 minutes and 180 CPU minutes asked for; on a
-2-core machine 154.6 CPU minutes is about 78 minutes, within CI's 120 (the
-previous stop's CI run on the CI machine took 4493 s). The signoff line of the
-channel reads SIGNOFF OPEN, not PASS: the model, logic-bench and flow rows have
-no bench yet.
+schematics) at the same supply current. Run K took 1637 s of wall time and
+179.3 CPU minutes (176.7 user, 2.6 system, from the shell's `times`, which
+`.ci/run` prints at its end), just under the 180 asked for; the linearity
+points were then shortened by 9 us in all, with the same settling, to leave a
+margin. On a 2-core machine 180 CPU minutes is about 90 minutes, within CI's
+120.
 
 The stability bench breaks the loops of `hall_core_open`, the netlist from
 which `hall_core` is made by joining GM2's inputs to chop_fb's outputs and the
