@@ -455,8 +455,10 @@ These items are not met or not built, and are printed by CI from
   saturation, and the common-mode phase margin is 22.6 degrees at ff, 105 C,
   1.62 V with low passives, 42.1 degrees at ss, 105 C with low passives and
   58.5 degrees at fs, 27 C.
-- The plate current follows the supply by up to about 1 % over 1.62 to 1.98 V
-  (``make dr8``), though it holds within 1 % at the four corners.
+- The plate current follows the supply: over 1.62 to 1.98 V it lies within
+  -1.32 to +1.84 % of 40 times iref at the four process and temperature
+  corners (``make dr8``), though it holds within 1 % at each corner's own
+  supply.
 - The offset budget puts the PMOS cascodes at 16.4 uV and the outer NMOS
   cascodes at 10.6 uV at 3 sigma (``make offset-budget``).
 - On entry to reset the sequencer switches bias and sense at the same instant.
