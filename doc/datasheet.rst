@@ -184,13 +184,12 @@ which gm_core and rstring are extracted from their layouts (capacitance only,
 reduced view) and every other cell is its schematic with junction areas and
 estimated wire loads. The runs are:
 
-- K: the clean-clone run of ``.ci/run`` at commit 9eb0079 (``signoff run`` on
+- N: the clean-clone run of ``.ci/run`` at commit 989c765 (``signoff run`` on
   every configuration), which ended with SIGNOFF PASS for hall_fe, gm_core and
   rstring;
 - L: ``make offset-samples`` at commit 2589323 (``runs/offset_samples.csv``),
-  10 fixed-seed mismatch samples at each corner;
-- M: ``signoff sim signoff/hall_fe.toml linearity`` at the four corners at
-  commit 14932b6, with points of 11.5 us (gain 400) and 3.5 us (gain 100).
+  10 fixed-seed mismatch samples at each corner with the same offset bench,
+  whose figures equal run N's and whose samples the offset plot shows.
 
 Offsets are referred to the plate's sense terminals. Offset rows give the mean
 plus and minus 3 sigma of the 10 samples, the form in which the specification
@@ -213,169 +212,169 @@ sets them.
      - 10.10
      - 10.19
      - 10.19
-     - K
+     - N
    * - Gain, gain 400
      - 392 to 408
      - 402.3
      - 400.4
      - 403.0
      - 402.2
-     - K*
+     - N
    * - Gain, gain 100
      - 98 to 102
      - 100.73
      - 100.88
      - 100.87
      - 100.60
-     - K*
+     - N
    * - Residual offset, gain 400, mean +/- 3 sigma (uV)
      - +/-40
      - -15.5 to +26.1
      - -23.4 to +35.4
      - -30.2 to +38.7
      - -15.0 to +25.5
-     - L
+     - N
    * - Residual offset, gain 100, mean +/- 3 sigma (uV)
      - +/-40
      - -17.3 to +26.1
      - -23.9 to +35.1
      - -23.6 to +34.0
      - -17.3 to +25.4
-     - L
+     - N
    * - Output chopping ripple, largest of 10 samples (mV peak to peak)
      - stretch, at most 150
      - 231
      - 157
      - 297
      - 334
-     - L
+     - N
    * - -3 dB bandwidth, gain 400 (kHz)
      - at least 100
      - 147.9
      - 105.5
      - 145.8
      - 199.3
-     - K
+     - N
    * - -3 dB bandwidth, gain 100 (kHz)
      - at least 400
      - 691
      - 481
      - 660
      - 941
-     - K
+     - N
    * - Nonlinearity, gain 400 (%FS)
      - at most 0.5
      - 0.018
      - 0.028
      - 0.016
      - 0.035
-     - M
+     - N
    * - Nonlinearity, gain 100 (%FS)
      - at most 0.5
      - 0.007
      - 0.027
      - 0.006
      - 0.010
-     - M
+     - N
    * - Input noise at 4 MHz, gain 400 (nV/rtHz), estimate from .noise, unchopped, one phase
      - at most 30
      - 23.0
      - 27.8
      - 19.0
      - 18.9
-     - K
+     - N
    * - Input noise at 4 MHz, gain 100 (nV/rtHz), estimate as above
      - at most 30
      - 23.0
      - 27.8
      - 19.0
      - 18.9
-     - K
+     - N
    * - Output common mode (V)
      - 0.75 to 0.85
      - 0.817
      - 0.804
      - 0.789
      - 0.811
-     - K
+     - N
    * - Phase margin, gain 400, one static phase (deg)
      - at least 60
      - 86.9
      - 87.3
      - 87.6
      - 86.7
-     - K
+     - N
    * - Phase margin, gain 100, one static phase (deg)
      - at least 60
      - 77.8
      - 79.0
      - 80.3
      - 77.0
-     - K
+     - N
    * - Phase margin, output common mode (deg)
      - at least 60
      - 92.1
      - 89.3
      - 114.0
      - 104.8
-     - K
+     - N
    * - Start-up, from the supply ramp's end (us)
      - at most 25
      - 4.65
      - 6.25
      - 4.63
      - 3.42
-     - K
+     - N
    * - Plate current against 40 x iref (%)
      - -1 to +1
      - 0.26
      - 0.61
      - 0.32
      - -0.42
-     - K
+     - N
    * - Model gain against the transistors, gain 400 (%)
      - -1 to +1
      - 0.18
      - 0.43
      - 0.03
      - 0.13
-     - K
+     - N
    * - Model gain against the transistors, gain 100 (%)
      - -1 to +1
      - 0.07
      - 0.14
      - -0.04
      - 0.07
-     - K
+     - N
    * - Supply current, plate bias included (mA)
      - at most 2.2
      - 1.510
      -
      -
      -
-     - K
+     - N
 
-K* is run K's gain waveforms measured again over the last 4 chopping periods of
-each field level, the window that the gain bench now uses (run K's own
-figures, over 16 periods, read 401.6, 397.0, 402.3 and 402.1 at gain 400,
-because the levels had not settled; design notes, Gain and offset benches
-still settling in their windows). At ss_cold the offset bench's gain-400
-window still carries start-up residue: with 4 us more of settling the figure
+The gain bench averages the last 4 chopping periods of each field level. Over
+16 periods, as in the earlier run K at commit 9eb0079, it read 401.6, 397.0,
+402.3 and 402.1 at gain 400, because the levels had not settled (design notes,
+Gain and offset benches still settling in their windows).
+
+At ss_cold the offset bench's gain-400 window still carries start-up residue: with 4 us more of settling the figure
 is -22.1 to +33.9 uV in place of -30.2 to +38.7 uV (``make offset-settling``,
 runs/offset_settling.txt).
 
 The stretch rows of the specification are not met: the offset is within
-+/-20 uV at no corner (+38.7 uV at the worst, run L) and the differential
-chopping ripple reaches 334 mV peak to peak in one sample (run L) against
++/-20 uV at no corner (+38.7 uV at the worst, run N) and the differential
+chopping ripple reaches 334 mV peak to peak in one sample (run N) against
 150 mV. The ripple is the chopped offset of the plate and of the first stage,
 integrated over half a chopping period, so it grows with the sample's
 mismatch.
 
-Sequencer timing, from the routed sequencer (``make flow``, run K), has a
+Sequencer timing, from the routed sequencer (``make flow``, run N), has a
 worst setup slack of 0.686 ns and a worst hold slack of 0.166 ns over the slow
 and fast corners with a 5 % derate, and no routing or DRC violation. The
 sequencer's bench around the real-number model and its reset test in Icarus
-report no failed check and no unknown output (run K).
+report no failed check and no unknown output (run N).
 
 Real-number model
 -----------------
@@ -389,7 +388,7 @@ simulates the transistor-level blocks at the same corner (Gm1 and Gm2 of
 gm_core, the string's two ratios, the open-loop gain and gain-bandwidth of the
 core in static phase 0, the core's offset and the chopped channel). The model
 and its parameters are described in the document Real-number model. Its gain
-agrees with the transistors within 0.44 % at every corner (run K, rows above).
+agrees with the transistors within 0.44 % at every corner (run N, rows above).
 The model has no noise, no mismatch and no nonlinearity other than clipping.
 
 The long records are made on the model with the parameters at tt
@@ -433,10 +432,10 @@ Layout
 gm_core (GM1 and GM2 as 16 interleaved unit devices in a common-centroid array
 with dummies, 100 um by 76 um) and rstring (230 res_high_po units with the RG
 units at the centroid, 135 um by 169 um) are drawn by Magic Tcl scripts and
-pass Magic's and the kit's KLayout DRC with no error and LVS (run K). Their
+pass Magic's and the kit's KLayout DRC with no error and LVS (run N). Their
 block rows hold on the extracted netlists at tt, ss_hot and ff_cold: Gm1/Gm2
 within 0 %, and the string's ratios within +0.02 to +0.18 % of 400 and 100
-(run K). The document Layout of gm_core and rstring gives the floorplans.
+(run N). The document Layout of gm_core and rstring gives the floorplans.
 
 .. image:: gm_core.png
    :width: 45 %
@@ -465,6 +464,10 @@ These items are not met or not built, and are printed by CI from
 
 Plots
 -----
+
+The plots are drawn by ``tools/datasheet_plots.py`` (``make datasheet-plots``)
+from the records under ``runs/``; the layout pictures above come from the GDS
+(``make png``).
 
 .. image:: datasheet_transfer.png
 

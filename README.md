@@ -54,49 +54,48 @@ drives 10 pF per side near 0.8 V of common mode.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | View, run | Status |
 |---|---|---|---|---|---|---|---|
-| Field read back at +/-10 mT, gain 400 | 9 to 11 mT | 10.21 | 10.10 | 10.19 | 10.19 | extracted core, K | met |
-| Output common mode (project row) | 0.75 to 0.85 V | 0.817 | 0.804 | 0.789 | 0.811 | extracted core, K | met |
-| Gain, gain 400 | 392 to 408 | 402.3 | 400.4 | 403.0 | 402.2 | extracted core, K* | met |
-| Gain, gain 100 | 98 to 102 | 100.73 | 100.88 | 100.87 | 100.60 | extracted core, K* | met |
-| Residual offset, mean +/- 3 sigma of 10 samples, gain 400 | +/-40 uV | -15.5 to +26.1 | -23.4 to +35.4 | -30.2 to +38.7 | -15.0 to +25.5 | extracted core, L | met |
-| Residual offset, mean +/- 3 sigma of 10 samples, gain 100 | +/-40 uV | -17.3 to +26.1 | -23.9 to +35.1 | -23.6 to +34.0 | -17.3 to +25.4 | extracted core, L | met |
-| Bandwidth, gain 400 | at least 100 kHz | 147.9 | 105.5 | 145.8 | 199.3 | extracted core, K | met |
-| Bandwidth, gain 100 | at least 400 kHz | 691 | 481 | 660 | 941 | extracted core, K | met |
-| Nonlinearity, gain 400 | at most 0.5 %FS | 0.018 | 0.028 | 0.016 | 0.035 | extracted core, M | met |
-| Nonlinearity, gain 100 | at most 0.5 %FS | 0.007 | 0.027 | 0.006 | 0.010 | extracted core, M | met |
-| Input noise at 4 MHz, gain 400 (estimate from .noise, unchopped, one phase) | at most 30 nV/rtHz | 23.0 | 27.8 | 19.0 | 18.9 | extracted core, K | met |
-| Input noise at 4 MHz, gain 100 (estimate from .noise, unchopped, one phase) | at most 30 nV/rtHz | 23.0 | 27.8 | 19.0 | 18.9 | extracted core, K | met |
-| Supply current | at most 2.2 mA | 1.510 |  |  |  | extracted core, K | met |
-| Phase margin, gain 400 | at least 60 deg | 86.9 | 87.3 | 87.6 | 86.7 | extracted core, K | met |
-| Phase margin, gain 100 | at least 60 deg | 77.8 | 79.0 | 80.3 | 77.0 | extracted core, K | met |
-| Phase margin, common mode | at least 60 deg | 92.1 | 89.3 | 114.0 | 104.8 | extracted core, K | met |
-| Plate current against 40 x iref (project row) | +/-1 % | +0.26 | +0.61 | +0.32 | -0.42 | extracted core, K | met |
-| Start-up, from 0 V and from both outputs at the supply | at most 25 us | 4.65 | 6.25 | 4.63 | 3.42 | extracted core, K | met |
+| Field read back at +/-10 mT, gain 400 | 9 to 11 mT | 10.21 | 10.10 | 10.19 | 10.19 | extracted core, N | met |
+| Output common mode (project row) | 0.75 to 0.85 V | 0.817 | 0.804 | 0.789 | 0.811 | extracted core, N | met |
+| Gain, gain 400 | 392 to 408 | 402.3 | 400.4 | 403.0 | 402.2 | extracted core, N | met |
+| Gain, gain 100 | 98 to 102 | 100.73 | 100.88 | 100.87 | 100.60 | extracted core, N | met |
+| Residual offset, mean +/- 3 sigma of 10 samples, gain 400 | +/-40 uV | -15.5 to +26.1 | -23.4 to +35.4 | -30.2 to +38.7 | -15.0 to +25.5 | extracted core, N | met |
+| Residual offset, mean +/- 3 sigma of 10 samples, gain 100 | +/-40 uV | -17.3 to +26.1 | -23.9 to +35.1 | -23.6 to +34.0 | -17.3 to +25.4 | extracted core, N | met |
+| Bandwidth, gain 400 | at least 100 kHz | 147.9 | 105.5 | 145.8 | 199.3 | extracted core, N | met |
+| Bandwidth, gain 100 | at least 400 kHz | 691 | 481 | 660 | 941 | extracted core, N | met |
+| Nonlinearity, gain 400 | at most 0.5 %FS | 0.018 | 0.028 | 0.016 | 0.035 | extracted core, N | met |
+| Nonlinearity, gain 100 | at most 0.5 %FS | 0.007 | 0.027 | 0.006 | 0.010 | extracted core, N | met |
+| Input noise at 4 MHz, gain 400 (estimate from .noise, unchopped, one phase) | at most 30 nV/rtHz | 23.0 | 27.8 | 19.0 | 18.9 | extracted core, N | met |
+| Input noise at 4 MHz, gain 100 (estimate from .noise, unchopped, one phase) | at most 30 nV/rtHz | 23.0 | 27.8 | 19.0 | 18.9 | extracted core, N | met |
+| Supply current | at most 2.2 mA | 1.510 |  |  |  | extracted core, N | met |
+| Phase margin, gain 400 | at least 60 deg | 86.9 | 87.3 | 87.6 | 86.7 | extracted core, N | met |
+| Phase margin, gain 100 | at least 60 deg | 77.8 | 79.0 | 80.3 | 77.0 | extracted core, N | met |
+| Phase margin, common mode | at least 60 deg | 92.1 | 89.3 | 114.0 | 104.8 | extracted core, N | met |
+| Plate current against 40 x iref (project row) | +/-1 % | +0.26 | +0.61 | +0.32 | -0.42 | extracted core, N | met |
+| Start-up, from 0 V and from both outputs at the supply | at most 25 us | 4.65 | 6.25 | 4.63 | 3.42 | extracted core, N | met |
 | Start-up with mismatch, 10 samples (project record, make startup-mismatch) | at most 25 us | | | 4.48 to 5.02 | 3.35 to 4.02 | extracted core, I | met |
-| Model gain against the transistors, gain 400 | +/-1 % | +0.18 | +0.43 | +0.03 | +0.13 | model and extracted core, K | met |
-| Model gain against the transistors, gain 100 | +/-1 % | +0.07 | +0.14 | -0.04 | +0.07 | model and extracted core, K | met |
-| Sequencer bench around the model, failed checks | 0 | 0 |  |  |  | Icarus, K | met |
-| Sequencer reset test, unknown outputs | 0 | 0 |  |  |  | Icarus, K | met |
-| Routed sequencer, worst setup slack, slow and fast, 5 % derate | at least 0 ns | 0.686 |  |  |  | OpenROAD flow, K | met |
-| Routed sequencer, worst hold slack | at least 0 ns | 0.166 |  |  |  | OpenROAD flow, K | met |
-| Routed sequencer, routing and DRC violations | 0 | 0 |  |  |  | OpenROAD flow, K | met |
-| Residual offset, stretch (+/-20 uV), both gains | +/-20 uV | | | | | extracted core, L | missed (stretch row), -30.2 to +38.7 uV at the worst |
-| Output ripple, stretch | at most 150 mV | | | | | extracted core, L | missed (stretch row), up to 334 mV (ff_cold, one sample) |
+| Model gain against the transistors, gain 400 | +/-1 % | +0.18 | +0.43 | +0.03 | +0.13 | model and extracted core, N | met |
+| Model gain against the transistors, gain 100 | +/-1 % | +0.07 | +0.14 | -0.04 | +0.07 | model and extracted core, N | met |
+| Sequencer bench around the model, failed checks | 0 | 0 |  |  |  | Icarus, N | met |
+| Sequencer reset test, unknown outputs | 0 | 0 |  |  |  | Icarus, N | met |
+| Routed sequencer, worst setup slack, slow and fast, 5 % derate | at least 0 ns | 0.686 |  |  |  | OpenROAD flow, N | met |
+| Routed sequencer, worst hold slack | at least 0 ns | 0.166 |  |  |  | OpenROAD flow, N | met |
+| Routed sequencer, routing and DRC violations | 0 | 0 |  |  |  | OpenROAD flow, N | met |
+| Residual offset, stretch (+/-20 uV), both gains | +/-20 uV | | | | | extracted core, N | missed (stretch row), -30.2 to +38.7 uV at the worst |
+| Output ripple, stretch | at most 150 mV | | | | | extracted core, N | missed (stretch row), up to 334 mV (ff_cold, one sample) |
 
-Runs: K, the clean-clone run of `.ci/run` at commit 9eb0079 on 8 cores with
+Runs: N, the clean-clone run of `.ci/run` at commit 989c765 on 8 cores with
 an empty HOME, which ended with SIGNOFF PASS for hall_fe, gm_core and rstring
-(1637 s of wall time, 179.3 CPU minutes). K*, run K's gain waveforms measured
-again with the 4-chopping-period window that the gain bench now averages
-(run K's own figures, over 16 periods, were 401.6, 397.0, 402.3 and 402.1 at
-gain 400; see Design notes, Gain and offset benches still settling in their
-windows). L, `make offset-samples` at commit 2589323
-(runs/offset_samples.csv), with the offset bench of the final commit. M,
-`signoff sim signoff/hall_fe.toml linearity` at the four corners at commit
-14932b6, with the linearity bench of the final commit. I, `make
-startup-mismatch` at commit f3f58c2 (runs/startup_mismatch.txt). The extracted
-core is gm_core and rstring from their layouts (capacitance only, reduced
-view); the rest is schematic with estimated wire loads. The model rows compare
-the real-number model with a transistor run of the same bench.
+and exited 0. Its offset figures are those of `make offset-samples` at commit
+2589323 (runs/offset_samples.csv, the per-sample figures that the datasheet
+plots), with the same bench. I, `make startup-mismatch` at commit f3f58c2
+(runs/startup_mismatch.txt). The extracted core is gm_core and rstring from
+their layouts (capacitance only, reduced view); the rest is schematic with
+estimated wire loads. The model rows compare the real-number model with a
+transistor run of the same bench. The gain bench averages the last 4 chopping
+periods of each field level since run N's predecessor K (commit 9eb0079),
+whose 16-period window read 401.6, 397.0, 402.3 and 402.1 at gain 400 because
+the levels had not settled (Design notes, Gain and offset benches still
+settling in their windows).
 
 The four sign-off corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, high resistors and
 capacitors), ss_cold (1.62 V, -40 C, high) and ff_cold (1.98 V, -40 C, low).
@@ -125,12 +124,15 @@ runs/speed.txt) and moved no figure at tt by more than 1.8% of its limit window
 Magic's extraction (`make reduced`, tools/reduce_extraction.py): coupling
 capacitors under 10 fF go to ground at both ends and shorted dummies are
 dropped, which took the supply bench from 223 to 134 CPU seconds (116 with the
-schematics) at the same supply current. Run K took 1637 s of wall time and
-179.3 CPU minutes (176.7 user, 2.6 system, from the shell's `times`, which
-`.ci/run` prints at its end), just under the 180 asked for; the linearity
-points were then shortened by 9 us in all, with the same settling, to leave a
-margin. On a 2-core machine 180 CPU minutes is about 90 minutes, within CI's
-120.
+schematics) at the same supply current. Run N took 1778 s of wall time and
+198.9 CPU minutes (196.0 user, 2.9 system, from the shell's `times`, which
+`.ci/run` prints at its end), over the 180 CPU minutes asked for. Run K, with
+the same benches but for 9 us more of linearity points, took 1637 s and 179.3
+CPU minutes on the same machine; the same unchanged benches took 15 to 29 %
+longer in run N (function 608 against 472 s, gain 1119 against 872 s), so the
+machine itself was slower during N. Either way the margin is gone, and the
+item stays open in `signoff/pending`. On a 2-core machine 199 CPU minutes is
+about 100 minutes, within CI's 120.
 
 The stability bench breaks the loops of `hall_core_open`, the netlist from
 which `hall_core` is made by joining GM2's inputs to chop_fb's outputs and the
@@ -208,7 +210,8 @@ model's gain against the transistors' in both ranges. `make model-params`
 writes the parameters at tt into `tests/cases/model_params_tt.txt`, which the
 logic bench and the records below use. The datasheet is doc/datasheet.rst;
 `make offset-samples` records the offset of 10 mismatch samples at each
-corner and `make datasheet-plots` draws its plots from the records under
+corner, `make offset-settling` the ss_cold offset with 4 us more of settling,
+and `make datasheet-plots` draws the datasheet's plots from the records under
 `runs/`.
 
 The sequencer's bench around the real-number model (`sim/tb_hall_fe.sv`, `make
