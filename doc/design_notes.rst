@@ -377,3 +377,20 @@ carries up to about 8 uV of start-up residue and reads high; a longer bench
 does not fit the CI time, so the bench keeps 10 us and the record stands
 beside it.
 
+CI over its CPU budget
+----------------------
+
+The clean-clone run of ``.ci/run`` at commit 989c765 took 198.9 CPU minutes,
+over the 180 asked for, where the run at commit 9eb0079 with nearly the same
+benches had taken 179.3; the unchanged benches ran 15 to 29 % longer in the
+later run, so the machine's speed moves the figure by more than the margin.
+Most of the time goes to the clock edges: a 2 ns maximum step in place of 1 ns
+(function, gain, bandwidth, start-up and linearity at tt, ``signoff sim`` at
+commit 7f1fd88) moved the figures by under 0.1 % but took each run from 155 to
+120 s (function), 273 to 226 s (gain), 218 to 187 s (bandwidth), 727 to 711 s
+(linearity) and 397 to 421 s (start-up), against run N's own times on a busier
+machine, and was not kept. The larger cuts are starts that do not rail the
+outputs, since the offset, gain and bandwidth benches spend their first 6 to
+8 us recovering from the static phase's rail, and shorter gain-100 levels.
+The item is open.
+
