@@ -243,6 +243,9 @@ Findings of the review of the first circuit
      - Transient benches at 1 ns maximum step with KLU and xtrtol 7 (0.64 of
        the CPU time), and the drawn cells simulated from a reduced extraction.
      - ``make speed``; ``runs/speed_check.txt``; the CI time in the README.
+       The clean-clone run at commit 989c765 took 1778 s and 198.9 CPU
+       minutes with the model, logic and flow benches added, over the 180
+       CPU minutes; the item is open (design notes, CI over its CPU budget).
 
 Review of the output-chopper change
 -----------------------------------
@@ -419,7 +422,8 @@ ran.
    * - ``signoff run`` (clean-clone ``.ci/run``)
      - every row at the four corners, offset over 10 mismatch samples, the
        model, logic and flow rows and the three planted faults
-     - every row met and every fault caught, SIGNOFF PASS (commit 9eb0079)
+     - every row met and every fault caught, SIGNOFF PASS (commit 9eb0079,
+       and again at commit 989c765 with the gain bench's 4-period window)
 
 The records dr1 to dr6 above are of the circuit at the commits they name; the
 later rows are of the present circuit. Records made after the first cut are
