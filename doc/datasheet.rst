@@ -461,7 +461,8 @@ These items are not met or not built, and are printed by CI from
 - The offset budget puts the PMOS cascodes at 16.4 uV and the outer NMOS
   cascodes at 10.6 uV at 3 sigma (``make offset-budget``).
 - On entry to reset the sequencer switches bias and sense at the same instant.
-- The project's CI run takes 198.9 CPU minutes, over its budget of 180.
+- The project's CI run took 167.5 to 198.9 CPU minutes in three clean runs,
+  against its budget of 180.
 
 Plots
 -----

@@ -392,5 +392,6 @@ commit 7f1fd88) moved the figures by under 0.1 % but took each run from 155 to
 machine, and was not kept. The larger cuts are starts that do not rail the
 outputs, since the offset, gain and bandwidth benches spend their first 6 to
 8 us recovering from the static phase's rail, and shorter gain-100 levels.
-The item is open.
+The clean-clone run at commit c5fbe90, with the same benches, took 167.5 CPU
+minutes. The item is open.
 

@@ -124,15 +124,16 @@ runs/speed.txt) and moved no figure at tt by more than 1.8% of its limit window
 Magic's extraction (`make reduced`, tools/reduce_extraction.py): coupling
 capacitors under 10 fF go to ground at both ends and shorted dummies are
 dropped, which took the supply bench from 223 to 134 CPU seconds (116 with the
-schematics) at the same supply current. Run N took 1778 s of wall time and
-198.9 CPU minutes (196.0 user, 2.9 system, from the shell's `times`, which
-`.ci/run` prints at its end), over the 180 CPU minutes asked for. Run K, with
-the same benches but for 9 us more of linearity points, took 1637 s and 179.3
-CPU minutes on the same machine; the same unchanged benches took 15 to 29 %
-longer in run N (function 608 against 472 s, gain 1119 against 872 s), so the
-machine itself was slower during N. Either way the margin is gone, and the
-item stays open in `signoff/pending`. On a 2-core machine 199 CPU minutes is
-about 100 minutes, within CI's 120.
+schematics) at the same supply current. The last clean-clone run of `.ci/run`,
+at commit c5fbe90 on 8 cores with an empty HOME (documents only changed since
+run N), exited 0 with SIGNOFF PASS for all three configurations and the same
+figures after 1559 s of wall time and 167.5 CPU minutes (165.0 user, 2.5
+system, from the shell's `times`, which `.ci/run` prints at its end). Run N
+itself took 1778 s and 198.9 CPU minutes, and run K (9eb0079) 1637 s and 179.3,
+with nearly the same benches on the same machine; unchanged benches ran 15 to
+29 % longer in run N than in run K, so the machine's speed moves the figure by
+more than the margin, and the item stays open in `signoff/pending`. On a
+2-core machine 199 CPU minutes is about 100 minutes, within CI's 120.
 
 The stability bench breaks the loops of `hall_core_open`, the netlist from
 which `hall_core` is made by joining GM2's inputs to chop_fb's outputs and the
