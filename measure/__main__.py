@@ -15,6 +15,7 @@ from .waves import (
     crossings,
     demodulate,
     find_segment,
+    last_band_exit,
     last_periods,
     moving_average,
     read_table,
@@ -142,16 +143,12 @@ def settle_time(path, periods, band):
     final = average(time, output, start, end)
 
     at = time[time >= time[0] + period]
-    excess = np.abs(moving_average(time, output, period, at) - final) - band
-    outside = np.flatnonzero(excess > 0)
-    if not outside.size:
+    try:
+        leave = last_band_exit(at, moving_average(time, output, period, at), final, band)
+    except MeasureError:
+        raise MeasureError(f"{path}: vd is outside its final value +/- {band * 1e3:g} mV at the end of the record") from None
+    if leave is None:
         return 0.0
-    last = outside[-1]
-    if last == at.size - 1:
-        raise MeasureError(f"{path}: vd is outside its final value +/- {band * 1e3:g} mV at the end of the record")
-
-    # interpolate the crossing back into the band
-    leave = at[last] + excess[last] / (excess[last] - excess[last + 1]) * (at[last + 1] - at[last])
     return max(leave - ramp_end, 0.0)
 
 

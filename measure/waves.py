@@ -158,3 +158,19 @@ def moving_average(time, values, period, at):
     """Trailing one-period average at the times in at, each at least one period after the first sample."""
     integral = cumulative_trapezoid(values, time, initial=0.0)
     return (np.interp(at, time, integral) - np.interp(at - period, time, integral)) / period
+
+
+def last_band_exit(at, mean, final, band):
+    """Time at which mean last leaves final +/- band, interpolated, or None if it never does.
+
+    A mean still outside the band at its last sample raises MeasureError.
+    """
+    excess = np.abs(mean - final) - band
+    outside = np.flatnonzero(excess > 0)
+    if not outside.size:
+        return None
+    last = outside[-1]
+    if last == at.size - 1:
+        raise MeasureError("outside the band at the end")
+    return at[last] + excess[last] / (excess[last] - excess[last + 1]) * (at[last + 1] - at[last])
+

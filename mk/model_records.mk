@@ -1,8 +1,8 @@
 MODEL_RECORDS := transfer range recovery steps
 
-$(ROOT)/build/model_records.vvp: $(ROOT)/sim/model_records.sv $(SEQUENCER_RTL) $(MODEL_RTL) $(ROOT)/sim/loop_time.svh
+$(ROOT)/build/model_records.vvp: $(ROOT)/sim/model_records.sv $(SEQUENCER_RTL) $(MODEL_RTL) $(MODEL_INCLUDES) $(ROOT)/sim/loop_time.svh
 	mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -I $(ROOT)/sim -o $@ $(filter %.sv,$^)
+	$(IVERILOG) -g2012 -I $(ROOT)/sim -I $(ROOT)/model -o $@ $(filter %.sv,$^)
 
 .PHONY: model-records $(MODEL_RECORDS:%=model-%)
 

@@ -4,6 +4,7 @@ VVP ?= vvp
 
 SEQUENCER_RTL := $(ROOT)/rtl/sequencer.sv
 MODEL_RTL := $(ROOT)/model/hall_fe_model.sv
+MODEL_INCLUDES := $(ROOT)/model/parameter_file.svh
 MODEL_PARAMS ?= $(ROOT)/tests/cases/model_params_tt.txt
 
 $(ROOT)/build/sequencer.vvp: $(SEQUENCER_RTL) $(ROOT)/rtl/sequencer_cosim.sv
@@ -18,9 +19,9 @@ $(ROOT)/build/tb_sequencer_reset.vvp: $(ROOT)/sim/tb_sequencer_reset.sv $(SEQUEN
 	mkdir -p $(dir $@)
 	$(IVERILOG) -g2012 -o $@ $^
 
-$(ROOT)/build/tb_hall_fe.vvp: $(ROOT)/sim/tb_hall_fe.sv $(SEQUENCER_RTL) $(MODEL_RTL) $(ROOT)/sim/loop_time.svh
+$(ROOT)/build/tb_hall_fe.vvp: $(ROOT)/sim/tb_hall_fe.sv $(SEQUENCER_RTL) $(MODEL_RTL) $(MODEL_INCLUDES) $(ROOT)/sim/loop_time.svh
 	mkdir -p $(dir $@)
-	$(IVERILOG) -g2012 -I $(ROOT)/sim -o $@ $(filter %.sv,$^)
+	$(IVERILOG) -g2012 -I $(ROOT)/sim -I $(ROOT)/model -o $@ $(filter %.sv,$^)
 
 .PHONY: sequencer logic-bench logic-reset logic-model logic logic-build
 

@@ -55,29 +55,10 @@ module hall_fe_model (
     logic       chop_held;
     real        field_held;
 
+    `include "parameter_file.svh"
+
     function automatic real param(input string key);
-        integer fd, count, found;
-        string line, name;
-        real value, result;
-        fd = $fopen(params_file, "r");
-        if (fd == 0)
-            $fatal(1, "hall_fe_model: cannot open %s", params_file);
-        found = 0;
-        result = 0.0;
-        while (!$feof(fd)) begin
-            line = "";
-            count = $fgets(line, fd);
-            name = "";
-            count = $sscanf(line, "%s = %f", name, value);
-            if (count == 2 && name == key) begin
-                found = found + 1;
-                result = value;
-            end
-        end
-        $fclose(fd);
-        if (found != 1)
-            $fatal(1, "hall_fe_model: %s has %0d lines for %s, one needed", params_file, found, key);
-        return result;
+        return parameter_from_file(params_file, key);
     endfunction
 
     function automatic integer phase_of(input logic [3:0] onehot);

@@ -112,34 +112,27 @@ def noise(out):
 
 # model records
 
-def steps(out):
-    path = RUNS / "model_steps.csv"
+def both_gains(path, x_name, y_name, x_label, y_label, title, name, out):
     rows = commented_csv(path)
     figure, axes = plt.subplots(figsize=SIZE)
     for gain in ("400", "100"):
-        time = column(rows, "time_us", path, {"gain": gain})
-        output = column(rows, "vd_chop_average_v", path, {"gain": gain})
-        axes.plot(time, output, label=f"gain {gain}", linewidth=1)
-    axes.set_xlabel("time (us)")
-    axes.set_ylabel("vd averaged over a chopping period (V)")
-    axes.set_title("Field steps (model)", fontsize=9)
+        axes.plot(column(rows, x_name, path, {"gain": gain}), column(rows, y_name, path, {"gain": gain}),
+                  label=f"gain {gain}", linewidth=1)
+    axes.set_xlabel(x_label)
+    axes.set_ylabel(y_label)
+    axes.set_title(title, fontsize=9)
     axes.legend(fontsize=7)
-    save(figure, "datasheet_steps.png", out)
+    save(figure, name, out)
+
+
+def steps(out):
+    both_gains(RUNS / "model_steps.csv", "time_us", "vd_chop_average_v", "time (us)",
+               "vd averaged over a chopping period (V)", "Field steps (model)", "datasheet_steps.png", out)
 
 
 def ripple(out):
-    path = RUNS / "model_ripple.csv"
-    rows = commented_csv(path)
-    figure, axes = plt.subplots(figsize=SIZE)
-    for gain in ("400", "100"):
-        time = column(rows, "time_ns", path, {"gain": gain})
-        value = column(rows, "vd_minus_mean_mv", path, {"gain": gain})
-        axes.plot(time, value, label=f"gain {gain}", linewidth=1)
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("vd less its mean (mV)")
-    axes.set_title("Output ripple over one spinning period (model)", fontsize=9)
-    axes.legend(fontsize=7)
-    save(figure, "datasheet_ripple.png", out)
+    both_gains(RUNS / "model_ripple.csv", "time_ns", "vd_minus_mean_mv", "time (ns)", "vd less its mean (mV)",
+               "Output ripple over one spinning period (model)", "datasheet_ripple.png", out)
 
 
 def transfer(out):

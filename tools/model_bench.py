@@ -365,7 +365,7 @@ def main(argv=None):
         # model in Icarus with the sequencer, same fields and ranges
         model_vvp = run_dir / "model_gain.vvp"
         compile_run = subprocess.run(
-            ["iverilog", "-g2012", "-o", str(model_vvp), str(ROOT / "model" / "tb_model_gain.sv"),
+            ["iverilog", "-g2012", "-I", str(ROOT / "model"), "-o", str(model_vvp), str(ROOT / "model" / "tb_model_gain.sv"),
              str(ROOT / "model" / "hall_fe_model.sv"), str(ROOT / "rtl" / "sequencer.sv")],
             capture_output=True, text=True)
         if compile_run.returncode != 0:

@@ -8,7 +8,7 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from measure.waves import average, moving_average  # noqa: E402
+from measure.waves import MeasureError, average, last_band_exit, moving_average  # noqa: E402
 
 SENSITIVITY = 0.040e-3
 FULL_SCALE = 0.4
@@ -80,15 +80,12 @@ def settle_time(wave, change, end, final, band=BAND):
     at = time[(time >= change) & (time <= end) & (time >= time[0] + CHOP_NS)]
     if at.size < 2:
         raise RecordError(f"no samples between {change:.0f} ns and {end:.0f} ns")
-    mean = moving_average(time, wave["vd"], CHOP_NS, at)
-    excess = np.abs(mean - final) - band
-    outside = np.flatnonzero(excess > 0)
-    if not outside.size:
+    try:
+        leave = last_band_exit(at, moving_average(time, wave["vd"], CHOP_NS, at), final, band)
+    except MeasureError:
+        raise RecordError(f"output outside {final * 1e3:.2f} +/- {band * 1e3:.2f} mV at {end:.0f} ns") from None
+    if leave is None:
         return 0.0
-    last = outside[-1]
-    if last == at.size - 1:
-        raise RecordError(f"output outside {final * 1e3:.2f} +/- {band * 1e3:.2f} mV at {end:.0f} ns")
-    leave = at[last] + excess[last] / (excess[last] - excess[last + 1]) * (at[last + 1] - at[last])
     return leave - change
 
 
