@@ -393,7 +393,7 @@ The model has no noise, no mismatch and no nonlinearity other than clipping.
 
 The long records are made on the model with the parameters at tt
 (``tests/cases/model_params_tt.txt``, from ``make model-params``) and kept under
-``runs/`` (``make model-records``, commits c316c21 and cf4add9):
+``runs/`` (``make model-records``, commit 774b932):
 
 .. list-table::
    :header-rows: 1
@@ -450,7 +450,8 @@ These items are not met or not built, and are printed by CI from
 ``signoff/pending``:
 
 - Crossings beyond the four corners (``make crossings``): the gain at gain 400
-  is 376.7 at ss, 105 C, 1.98 V, where the outer NMOS cascodes leave
+  is 376.7 at ss, 105 C, 1.98 V (379.0 over the gain bench's present 4-period
+  window; schematic, with the extracted core), where the outer NMOS cascodes leave
   saturation, and the common-mode phase margin is 22.6 degrees at ff, 105 C,
   1.62 V with low passives, 42.1 degrees at ss, 105 C with low passives and
   58.5 degrees at fs, 27 C.

@@ -224,7 +224,8 @@ Plate current over the supply
 At every corner the plate current rises with the supply, from -0.29 % at
 1.62 V to +0.69 % at 1.98 V at tt and from +0.32 to +1.45 % at ss_cold
 (``make dr8``, runs/dr8.txt; schematic, with the extracted core). Operating
-points of the operating bench's netlist at tt, 1.62 and 1.98 V, with device
+points of the operating bench's netlist at tt, 1.62 and 1.98 V (ngspice on the
+same netlist, with the extracted core), with device
 currents and node voltages printed, split the 0.98 % into two parts. The NMOS
 mirror from iref moves by 0.15 %: ncas climbs from 1.22 to 1.34 V with the
 supply, because its source, the lvt PMOS Mnc, is out of saturation at 1.62 V
@@ -333,7 +334,9 @@ Crossings: gain at ss, 105 C, 1.98 V and the common-mode margin at hot corners
 
 ``make crossings`` at commit f3f58c2 (runs/crossings.txt; schematic, with the
 extracted core) found two failures that the four sign-off corners do not show.
-At ss, 105 C, 1.98 V the chopped gain at gain 400 is 376.7. An operating point
+At ss, 105 C, 1.98 V the chopped gain at gain 400 is 376.7 (379.0 when the
+same waveforms are averaged over the 4 chopping periods that the gain bench now
+uses). An operating point
 of the operating bench's netlist there (signoff sim operating at ss_hot with
 vdd = 1.98) puts the outer NMOS cascodes in triode, 0.06 V across them against
 0.13 V of vdsat. Cause: their gate, ncas2, is a current from an lvt PMOS
@@ -386,7 +389,7 @@ benches had taken 179.3; the unchanged benches ran 15 to 29 % longer in the
 later run, so the machine's speed moves the figure by more than the margin.
 Most of the time goes to the clock edges: a 2 ns maximum step in place of 1 ns
 (function, gain, bandwidth, start-up and linearity at tt, ``signoff sim`` at
-commit 7f1fd88) moved the figures by under 0.1 % but took each run from 155 to
+commit 7f1fd88, schematic with the extracted core) moved the figures by under 0.1 % but took each run from 155 to
 120 s (function), 273 to 226 s (gain), 218 to 187 s (bandwidth), 727 to 711 s
 (linearity) and 397 to 421 s (start-up), against run N's own times on a busier
 machine, and was not kept. The larger cuts are starts that do not rail the
@@ -394,4 +397,14 @@ outputs, since the offset, gain and bandwidth benches spend their first 6 to
 8 us recovering from the static phase's rail, and shorter gain-100 levels.
 The clean-clone run at commit c5fbe90, with the same benches, took 167.5 CPU
 minutes. The item is open.
+
+Offset budget copies stopped at the extraction of gm_core
+---------------------------------------------------------
+
+``make offset-budget`` failed in every copy that shifted a device of gm_core:
+the copy's ``make all`` extracts the drawn gm_core and compares it with the
+patched schematic, and LVS rejects the shifted device. The budget runs the
+schematic view of every cell, so tools/variant.py now builds only the
+netlists and the sequencer for a schematic run; the budget then ran all 32
+groups (runs/offset_budget.txt, commit 7213f32).
 
