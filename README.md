@@ -125,9 +125,10 @@ Magic's extraction (`make reduced`, tools/reduce_extraction.py): coupling
 capacitors under 10 fF go to ground at both ends and shorted dummies are
 dropped, which took the supply bench from 223 to 134 CPU seconds (116 with the
 schematics) at the same supply current. The last clean-clone run of `.ci/run`,
-at commit c5fbe90 on 8 cores with an empty HOME (documents only changed since
-run N), exited 0 with SIGNOFF PASS for all three configurations and the same
-figures after 1559 s of wall time and 167.5 CPU minutes (165.0 user, 2.5
+at commit fc54704 on 8 cores with an empty HOME, exited 0 with SIGNOFF PASS for
+all three configurations after 1599 s of wall time and 178.8 CPU minutes
+(176.0 user, 2.7 system); the run before it, at
+commit c5fbe90, did the same after 1559 s of wall time and 167.5 CPU minutes (165.0 user, 2.5
 system, from the shell's `times`, which `.ci/run` prints at its end). Run N
 itself took 1778 s and 198.9 CPU minutes, and run K (9eb0079) 1637 s and 179.3,
 with nearly the same benches on the same machine; unchanged benches ran 15 to
