@@ -149,14 +149,14 @@ dr10: all runs
 	-git describe --always --dirty > runs/dr10.txt; \
 	$(SIM) linearity --corner ss_hot --at point400=12e-6,18e-6 --out build/signoff/dr10 -j 2 >> runs/dr10.txt 2>&1; cat runs/dr10.txt
 
-# each block's shortest bench at the crossings of the ranges, outside CI
+# the crossings' longer benches, outside CI, whose short benches are rows of signoff/crossings.toml
 CROSSINGS := ff_hot_low,ss_hot_high,ss_hot_passives_low,ff_cold_passives_high,sf,fs
 
 crossings: all runs
 	-git describe --always --dirty > runs/crossings.txt; \
-	$(SIGNOFF) sim tests/cases/crossings.toml stability startup function gain --corner $(CROSSINGS) \
+	$(SIGNOFF) sim signoff/crossings.toml startup --corner $(CROSSINGS) \
 		--out build/signoff/crossings >> runs/crossings.txt 2>&1; \
-	$(SIGNOFF) sim tests/cases/crossings.toml offset --samples 0 --corner $(CROSSINGS) \
+	$(SIGNOFF) sim signoff/crossings.toml offset --samples 0 --corner $(CROSSINGS) \
 		--out build/signoff/crossings_offset >> runs/crossings.txt 2>&1; cat runs/crossings.txt
 
 # common modes, Gm1/Gm2 and plate current in static phase 0 over the supply (design review DR8),
