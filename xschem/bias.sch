@@ -63,22 +63,22 @@ C {devices/lab_pin.sym} 20 290 0 1 {name=l27 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l28 sig_type=std_logic lab=vdd}
 T {long diode: at 1.62 V and 105 C (ss) it leaves the loads 130 mV and the pmos cascodes 80 mV over vdsat; L = 4 put the cascodes in triode there}  130 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 320 0 0 {name=Mnc W=8 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {devices/lab_pin.sym} 720 350 0 1 {name=l29 sig_type=std_logic lab=ncas2}
+C {devices/lab_pin.sym} 720 350 0 1 {name=l29 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 680 320 0 0 {name=l30 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 720 290 0 1 {name=l31 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 720 320 0 1 {name=l32 sig_type=std_logic lab=vdd}
-T {10 uA into the ncas stack} 830 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 320 0 0 {name=Mncas W=16 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {10 uA into the ncas stack, from pbias as the sink replica is, so that both follow one current} 830 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 320 0 0 {name=Mncas W=4 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 290 0 1 {name=l33 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 1380 320 0 0 {name=l34 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 1420 350 0 1 {name=l35 sig_type=std_logic lab=ncs[0]}
 C {devices/lab_pin.sym} 1420 320 0 1 {name=l36 sig_type=std_logic lab=vss}
-T {cascode replica: folding nodes near 0.55 V, 0.15 V over the sink degeneration} 1530 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 0 480 0 0 {name=Rncas[57:0] W=2.85 L=7.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 0 450 0 1 {name=l37 sig_type=std_logic lab=ncs[0:57]}
-C {devices/lab_pin.sym} 0 510 0 1 {name=l38 sig_type=std_logic lab=ncs[1:57],vss}
+T {cascode replica at 7 times the cascodes' current density: its extra vgs is the sinks' vds margin, about 60 mV at ss_hot} 1530 300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_high_po.sym} 0 480 0 0 {name=Rncas[36:0] W=2.85 L=7.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 0 450 0 1 {name=l37 sig_type=std_logic lab=ncs[0:36]}
+C {devices/lab_pin.sym} 0 510 0 1 {name=l38 sig_type=std_logic lab=ncs[1:36],vss}
 C {devices/lab_pin.sym} -20 480 0 0 {name=l39 sig_type=std_logic lab=vss}
-T {58 string units, tracks the sink degeneration} 130 460 0 0 0.2 0.2 {}
+T {37 string units, about 1.5 times the sinks' degeneration drop, so the folding nodes follow the resistor corner} 130 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 480 0 0 {name=Msb W=7 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 510 0 1 {name=l40 sig_type=std_logic lab=nsinkb}
 C {devices/lab_pin.sym} 680 480 0 0 {name=l41 sig_type=std_logic lab=pbias}
@@ -167,14 +167,39 @@ C {devices/lab_pin.sym} 1380 1280 0 0 {name=l96 sig_type=std_logic lab=nls}
 C {devices/lab_pin.sym} 1420 1310 0 1 {name=l97 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 1280 0 1 {name=l98 sig_type=std_logic lab=vss}
 T {replica of the half sinks} 1530 1260 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1440 0 0 {name=Mrefc W=48 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 1440 0 0 {name=Mrefc W=48 L=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 1410 0 1 {name=l200 sig_type=std_logic lab=iref}
 C {devices/lab_pin.sym} -20 1440 0 0 {name=l201 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 20 1470 0 1 {name=l202 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} 20 1440 0 1 {name=l203 sig_type=std_logic lab=vss}
-T {cascode of the iref diode, the same as the plate drive's reference cascode, so both mirror halves share one drain voltage} 130 1420 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 1600 0 0 0 0 {name=Rnc2[23:0] W=2.85 L=7.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 1570 0 1 {name=l310 sig_type=std_logic lab=ncas2,nc2[1:23]}
-C {devices/lab_pin.sym} 700 1630 0 1 {name=l311 sig_type=std_logic lab=nc2[1:23],ncas}
-C {devices/lab_pin.sym} 680 1600 0 0 {name=l312 sig_type=std_logic lab=vss}
-T {24 string units above ncas: the inner cascodes keep about 0.16 V, tracking the resistor corner} 830 1580 0 0 0.2 0.2 {}
+T {cascode of the iref diode, the same as the plate drive's reference cascode, so both mirror halves share one drain voltage. Regular vt puts nref at 0.45 to 0.65 V, under iref by more than its vdsat} 130 1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1440 0 0 {name=Mnb W=4 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 1410 0 1 {name=l320 sig_type=std_logic lab=npl}
+C {devices/lab_pin.sym} 680 1440 0 0 {name=l321 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 720 1470 0 1 {name=l322 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 720 1440 0 1 {name=l323 sig_type=std_logic lab=vss}
+T {5 uA for the ncas2 source} 830 1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 1440 0 0 {name=Mpl W=80 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1470 0 1 {name=l324 sig_type=std_logic lab=npl}
+C {devices/lab_pin.sym} 1380 1440 0 0 {name=l325 sig_type=std_logic lab=npl}
+C {devices/lab_pin.sym} 1420 1410 0 1 {name=l326 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1420 1440 0 1 {name=l327 sig_type=std_logic lab=vdd}
+T {wide diode: the ncas2 source stays in saturation within 0.1 V of vdd} 1530 1420 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1600 0 0 {name=Mpu W=80 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {devices/lab_pin.sym} 20 1630 0 1 {name=l328 sig_type=std_logic lab=ncas2}
+C {devices/lab_pin.sym} -20 1600 0 0 {name=l329 sig_type=std_logic lab=npl}
+C {devices/lab_pin.sym} 20 1570 0 1 {name=l330 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 20 1600 0 1 {name=l331 sig_type=std_logic lab=vdd}
+T {ncas2 source, 5 uA. At -40 C and 1.62 V it leaves saturation, which only widens the outer cascodes' margin} 130 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 700 1600 0 0 {name=Mn2r W=14 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 720 1570 0 1 {name=l332 sig_type=std_logic lab=ncas2}
+C {devices/lab_pin.sym} 680 1600 0 0 {name=l333 sig_type=std_logic lab=ncas2}
+C {devices/lab_pin.sym} 720 1630 0 1 {name=l334 sig_type=std_logic lab=ncr}
+C {devices/lab_pin.sym} 720 1600 0 1 {name=l335 sig_type=std_logic lab=vss}
+T {outer cascode replica at the cascodes' current density} 830 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1400 1600 0 0 {name=Mor W=1.5 L=1.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {devices/lab_pin.sym} 1420 1570 0 1 {name=l336 sig_type=std_logic lab=ncr}
+C {devices/lab_pin.sym} 1380 1600 0 0 {name=l337 sig_type=std_logic lab=ncr}
+C {devices/lab_pin.sym} 1420 1630 0 1 {name=l338 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1420 1600 0 1 {name=l339 sig_type=std_logic lab=vss}
+T {output device replica at 0.3 times its current density: ncr sits 0.15 to 0.2 V under the first-stage outputs, so the outer cascodes keep 60 to 120 mV over vdsat} 1530 1580 0 0 0.2 0.2 {}
