@@ -203,3 +203,7 @@ C {devices/lab_pin.sym} 1380 1600 0 0 {name=l337 sig_type=std_logic lab=ncr}
 C {devices/lab_pin.sym} 1420 1630 0 1 {name=l338 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 1600 0 1 {name=l339 sig_type=std_logic lab=vss}
 T {output device replica at 0.3 times its current density: ncr sits 0.15 to 0.2 V under the first-stage outputs, so the outer cascodes keep 60 to 120 mV over vdsat} 1530 1580 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1760 0 0 {name=Cncas model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 0 1730 0 1 {name=l340 sig_type=std_logic lab=ncas}
+C {devices/lab_pin.sym} 0 1790 0 1 {name=l341 sig_type=std_logic lab=vss}
+T {1 pF holds ncas against the common-mode swing of the folding nodes, which reaches it through the inner cascodes' gates (common-mode margin at ff, 105 C, 1.62 V: 18.9 deg without it, 25.0 with it)} 130 1740 0 0 0.2 0.2 {}
