@@ -16,7 +16,7 @@ include mk/sequencer.mk
 include mk/flow.mk
 include mk/model.mk
 
-.PHONY: offset-settling datasheet-plots offset-samples startup-mismatch dr8 dr10 crossings all netlists layout reduced png function test pytest signoff clean speed dr1 dr2 dr3 dr4 dr5 dr6 budget-patches offset-budget
+.PHONY: margins offset-settling datasheet-plots offset-samples startup-mismatch dr8 dr10 crossings all netlists layout reduced png function test pytest signoff clean speed dr1 dr2 dr3 dr4 dr5 dr6 budget-patches offset-budget
 
 all: netlists sequencer layout reduced
 
@@ -167,6 +167,19 @@ dr8: all runs
 		--out build/signoff/dr8 >> runs/dr8.txt 2>&1; \
 	$(SIGNOFF) sim tests/cases/dr8_gm.toml gm_core --corner tt,ss_hot,ss_cold,ff_cold --at vdd=1.62,1.8,1.98 \
 		--at vin=0.41,0.45 --out build/signoff/dr8_gm >> runs/dr8.txt 2>&1; cat runs/dr8.txt
+# saturation margins of the first stage's sinks, cascodes and loads at both ends of the supply, at 105 C
+# (ss with high and low passives, ff) and at -40 C (ss, ff with low and high passives)
+margins: all runs
+	-git describe --always --dirty > runs/margins.txt; \
+	{ $(SIM) operating --corner ss_hot,ss_cold,ff_cold --at vdd=1.62,1.98 --out build/signoff/margins -j 2; \
+	$(SIGNOFF) sim tests/cases/crossings.toml operating --corner ff_hot_low,ss_hot_passives_low,ff_cold_passives_high \
+		--at vdd=1.62,1.98 --out build/signoff/margins_crossings -j 2; } > runs/margins.log 2>&1; \
+	awk '/^operating / { line = $$2 " " $$3; for (i = 4; i <= NF; i++) if ($$i ~ /^margin_/) { \
+			gsub(/,/, "", $$i); line = line " " $$i; if ($$i ~ /^margin_worst_mv=/) { value = substr($$i, 17) + 0; \
+			if (worst == "" || value < worst) { worst = value; at = $$2 " " $$3 } } } print line; runs++ } \
+		END { if (runs == 12) printf "worst margin %.1f mV at %s\n", worst, at; else print "margins: " runs " of 12 runs printed" }' \
+		runs/margins.log >> runs/margins.txt; cat runs/margins.txt
+
 # offset budget: one offset run at tt a matched group, on the schematics of every cell
 # MEASURED="g400_uv=MEAN,THREE_SIGMA g100_uv=MEAN,THREE_SIGMA" skips the 10-sample mismatch run
 budget-patches:
