@@ -184,7 +184,7 @@ C {devices/lab_pin.sym} 1420 1470 0 1 {name=l324 sig_type=std_logic lab=npl}
 C {devices/lab_pin.sym} 1380 1440 0 0 {name=l325 sig_type=std_logic lab=npl}
 C {devices/lab_pin.sym} 1420 1410 0 1 {name=l326 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1420 1440 0 1 {name=l327 sig_type=std_logic lab=vdd}
-T {wide diode: the ncas2 source stays in saturation within 0.1 V of vdd} 1530 1420 0 0 0.2 0.2 {}
+T {wide diode, so the ncas2 source stays in saturation with 0.14 V across it (ss, 105 C, 1.62 V)} 1530 1420 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1600 0 0 {name=Mpu W=80 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1630 0 1 {name=l328 sig_type=std_logic lab=ncas2}
 C {devices/lab_pin.sym} -20 1600 0 0 {name=l329 sig_type=std_logic lab=npl}
@@ -202,7 +202,7 @@ C {devices/lab_pin.sym} 1420 1570 0 1 {name=l336 sig_type=std_logic lab=ncr}
 C {devices/lab_pin.sym} 1380 1600 0 0 {name=l337 sig_type=std_logic lab=ncr}
 C {devices/lab_pin.sym} 1420 1630 0 1 {name=l338 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1420 1600 0 1 {name=l339 sig_type=std_logic lab=vss}
-T {output device replica at 0.3 times its current density: ncr sits 0.15 to 0.2 V under the first-stage outputs, so the outer cascodes keep 60 to 120 mV over vdsat} 1530 1580 0 0 0.2 0.2 {}
+T {output device replica at 0.3 times its current density: ncr sits 0.15 to 0.2 V under the first-stage outputs, so the outer cascodes keep 50 to 120 mV over vdsat} 1530 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1760 0 0 {name=Cncas model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1730 0 1 {name=l340 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 0 1790 0 1 {name=l341 sig_type=std_logic lab=vss}
