@@ -172,7 +172,7 @@ dr8: all runs
 margins: all runs
 	-git describe --always --dirty > runs/margins.txt; \
 	{ $(SIM) operating --corner ss_hot,ss_cold,ff_cold --at vdd=1.62,1.98 --out build/signoff/margins -j 2; \
-	$(SIGNOFF) sim tests/cases/crossings.toml operating --corner ff_hot_low,ss_hot_passives_low,ff_cold_passives_high \
+	$(SIGNOFF) sim signoff/crossings.toml operating --corner ff_hot_low,ss_hot_passives_low,ff_cold_passives_high \
 		--at vdd=1.62,1.98 --out build/signoff/margins_crossings -j 2; } > runs/margins.log 2>&1; \
 	awk '/^operating / { sub(/:$$/, "", $$3); line = $$2 " " $$3 ":"; for (i = 4; i <= NF; i++) if ($$i ~ /^margin_/) { \
 			gsub(/,/, "", $$i); line = line " " $$i; if ($$i ~ /^margin_worst_mv=/) { value = substr($$i, 17) + 0; \
