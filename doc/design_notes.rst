@@ -239,10 +239,23 @@ fixed 0.85 V, passes 14 mV of the supply's 0.36 V to the output device that
 the reference device does not see. Lengthening both cascodes to L = 1 and the
 pcg diode to L = 2 halved the slope at tt (-0.26 to +0.30 %) but left +0.68 to
 +1.16 % at ss_cold, and an L = 2 mirror in 20 fingers moved the ratio by 2 to
-10 % through the kit's size bins; neither was kept. The fix is a cascode bias
-referred to the mirror's own source-drain voltage and a ncas source that keeps
-its saturation at 1.62 V; the row ``plate_current``, which the specification
-sets at the corners' own supplies, is met at all four.
+10 % through the kit's size bins; neither was kept.
+
+The fix came in three parts. The kit computes each corner's threshold shift
+from an instance's total width, so the 4 um reference and the 40 um outputs
+in ten fingers got different shifts at every corner but tt (up to +0.77 % at
+ss_hot); the mirror is now 40 identical 8/2 output instances against one 8/2
+reference, each with its own 16/1 cascode. The L = 2 mirror and L = 1 cascodes
+keep the reference drain's movement with the supply off the output devices,
+and the pcg diode (1/1.25) leaves the mirror 0.1 to 0.15 V over vdsat. The
+reference cascodes of the iref diode and of the plate drive are regular-vt
+devices, which stay saturated. ``make dr8`` (runs/dr8.txt, commit 0ad1e07)
+gives -0.30 to -0.07 % over 1.62 to 1.98 V at the four corners, and the
+operating bench -0.29 to +0.21 % at the six crossings at the same supplies
+(schematic, with the extracted core). At ff, 105 C the reference cascode Mc0
+sits 41 to 45 mV in triode, since the lvt mirror's window between vsg and
+vdsat is about 0.26 V; the output cascodes see the same source-drain voltage,
+so it costs only 0.07 to 0.21 %.
 
 Common-mode feedback off by 20 to 60 mV
 ---------------------------------------
@@ -343,13 +356,37 @@ vdd = 1.98) puts the outer NMOS cascodes in triode, 0.06 V across them against
 (Mnc) into a resistor string to ground; with ncas2 near 1.43 V that PMOS is out
 of saturation at 1.62 V, so ncas2 climbs to 1.67 V at 1.98 V, while the
 first-stage outputs, which the output NMOS devices' vgs sets, stay near 0.94 V.
-A fix is a ncas2 generator that does not follow the supply (a source whose
-device keeps its saturation at 1.62 V, or a replica referred to the first-stage
-outputs); it is not made yet. The common-mode phase margin is 22.6 degrees at
-ff, 105 C, 1.62 V with low resistors and capacitors, 42.1 degrees at ss, 105 C
-with low passives and 58.5 degrees at fs, 27 C, against 89 to 114 degrees at
-the sign-off corners; this is design review RC2 and RC7, still open. Both stay
-in the open items.
+The common-mode phase margin is 22.6 degrees at ff, 105 C, 1.62 V with low
+resistors and capacitors, 42.1 degrees at ss, 105 C with low passives and 58.5
+degrees at fs, 27 C, against 89 to 114 degrees at the sign-off corners (design
+review RC2, RC7 and RV9).
+
+ncas2 is now a diode stack that refers the outer cascodes' sources to the
+first-stage output level: a replica of the output device (Mor, 1.5/1.5) at
+about 0.3 times its current density, which sits 0.15 to 0.2 V under the
+first-stage outputs, and on it a replica of the outer cascode (Mn2r, 14/2) at
+their current density. A low-vdsat mirror of lvt PMOS devices (80/2) feeds
+the stack with 5 uA and keeps 0.14 V across its output device at ss, 105 C,
+1.62 V; at -40 C and 1.62 V it leaves saturation, which only lowers ncas2 and
+widens the outer cascodes' margin. ncas, the inner cascodes' gate, has a
+saturated source of its own (Mnc on pbias) into a denser diode (4/2) over 37
+string units, about 1.5 times the sinks' degeneration drop, so the folding
+nodes follow the resistor corner. Over the supply the outer cascodes' sources
+now move by 15 to 45 mV instead of 170 mV; every cascode, sink and load of the
+first stage keeps at least 52 mV over vdsat at 1.62 and 1.98 V, 105 and -40 C
+(``make margins``, runs/margins.txt, commit e89ae32; schematic, with the
+extracted core); the gain at gain 400 at ss, 105 C, 1.98 V is 400.15 (signoff
+sim gain, same view). The outer cascodes' offset term (the budget's own patch
+at tt, mismatch off) fell from 10.7 to 7.4 uV at 3 sigma, as their sources now
+see more of the inner cascodes' output resistance.
+
+With the new ncas node at a higher impedance, the common-mode swing of the
+folding nodes reached the inner cascodes' gates, and at ff, 105 C, 1.62 V with
+low passives the common-mode margin fell from 22.6 to 18.9 degrees; a
+common-mode ring after the start then lasted about 11 us and put the gain at
+410.3. A 1 pF MIM capacitor on ncas (Cncas) holds that node, which gave
+24.8 degrees and a gain of 400.09 there. The common-mode loop itself is the
+subject of the next note.
 
 Gain and offset benches still settling in their windows
 -------------------------------------------------------
