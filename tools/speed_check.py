@@ -11,13 +11,14 @@ TIME = re.compile(r"^cpu_(user|sys)_s = ([0-9.]+)$", re.M)
 
 
 def specs(config):
-    """Rows of the configuration and the limits file it includes, by name."""
+    """Rows of the configuration and the files it includes, by name; corners from the first that has them."""
     data = tomllib.loads(config.read_text())
     rows = list(data.get("spec", []))
-    if "include" in data:
-        included = tomllib.loads((ROOT / data["include"]).read_text())
+    for name in data.get("include", []):
+        included = tomllib.loads((ROOT / name).read_text())
         rows += included.get("spec", [])
-        data["corner"] = included.get("corner", [])
+        if not data.get("corner"):
+            data["corner"] = included.get("corner", [])
     return data, {row["name"]: row for row in rows}
 
 
