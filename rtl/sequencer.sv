@@ -18,6 +18,10 @@ module sequencer (
     logic [1:0] range_sync;
     logic       range_load;
     logic       range_next;
+    logic       running;
+    logic       start;
+    logic       stopped;
+    logic       parked;
     logic       active;
     logic [1:0] select;
     logic       fb400_even;
@@ -30,8 +34,11 @@ module sequencer (
     assign active = k_next[2:0] != 3'd0;
     assign select = active ? (2'b01 << k_next[3]) : 2'b00;
 
+    // The count starts once bias has held phase 0 for a whole clock.
+    assign start = running || parked;
+
     // range synchroniser
-    assign range_load = !en || k_next == 5'd0;
+    assign range_load = !en || !start || k_next == 5'd0;
     assign range_next = range_load ? range_sync[1] : range_s;
 
     always_ff @(posedge clk) begin
@@ -40,15 +47,19 @@ module sequencer (
     end
 
     // counter and rising-edge outputs
+    // en low opens the sense gates and closes the shorts at once, and the
+    // count waits at zero until bias has returned to phase 0.
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
+            running <= 1'b0;
             k <= 5'd0;
-            sense <= 4'b0001;
-            shorted <= 1'b0;
+            sense <= 4'b0000;
+            shorted <= 1'b1;
             chop_out <= 1'b0;
             fb400_odd <= 1'b0;
             fb100_odd <= 1'b0;
-        end else begin
+        end else if (start) begin
+            running <= 1'b1;
             k <= k_next;
             sense <= active ? (4'b0001 << k_next[4:3]) : 4'b0000;
             shorted <= !active;
@@ -58,9 +69,9 @@ module sequencer (
         end
     end
 
-    // The phase-0 feedback selects follow range_s while en is low, so they
-    // load on every clock and have no asynchronous clear. The counter sits at
-    // zero in reset, which makes the same decode give the static phase 0.
+    // The phase-0 feedback selects follow range_s while the count is held, so
+    // they load on every clock and have no asynchronous clear. The count sits
+    // at zero in reset, which makes the same decode close them.
     always_ff @(posedge clk) begin
         fb400_even <= select[0] && !range_next;
         fb100_even <= select[0] && range_next;
@@ -70,11 +81,16 @@ module sequencer (
     assign fb100 = {fb100_odd, fb100_even};
 
     // bias rotates on the falling edge inside slot 0
-    always_ff @(negedge clk or negedge en) begin
-        if (!en)
-            bias <= 4'b0001;
-        else
+    // Once the count stops, bias holds over the first falling edge and returns
+    // to phase 0 on the second, a whole clock or more after the sense gates
+    // opened, wherever en fell in the clock period.
+    always_ff @(negedge clk) begin
+        stopped <= !running;
+        parked <= bias == 4'b0001;
+        if (running)
             bias <= 4'b0001 << k[4:3];
+        else if (stopped)
+            bias <= 4'b0001;
     end
 
 endmodule

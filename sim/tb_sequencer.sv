@@ -21,11 +21,14 @@ module tb_sequencer;
 
     // reference model
     int         count = 0;
+    bit         running = 1'b0;
+    bit         stopped = 1'b0;
+    bit         parked = 1'b0;
     logic [3:0] expected_bias = 4'b0001;
-    logic [3:0] expected_sense = 4'b0001;
+    logic [3:0] expected_sense = 4'b0000;
     logic [1:0] expected_fb400 = 2'b01;
     logic [1:0] expected_fb100 = 2'b00;
-    logic       expected_shorted = 1'b0;
+    logic       expected_shorted = 1'b1;
     logic       expected_chop = 1'b0;
     logic       expected_range = 1'b0;
     logic       range_first = 1'b0;
@@ -43,35 +46,48 @@ module tb_sequencer;
         expected_fb100 = expected_range ? select : 2'b00;
     endtask
 
+    // count held at zero: sense open, shorts closed, phase-0 feedback by range
+    task automatic decode_held();
+        expected_range = range_second;
+        expected_sense = 4'b0000;
+        expected_shorted = 1'b1;
+        expected_chop = 1'b0;
+        expected_fb400 = {expected_fb400[1], !expected_range};
+        expected_fb100 = {expected_fb100[1], expected_range};
+    endtask
+
+    // the count starts at the first rising edge after bias has held phase 0
+    // over a whole falling-edge interval
     always @(posedge clk) begin
-        if (en) begin
+        if (en && (running || parked)) begin
+            running = 1'b1;
             count = (count + 1) % 32;
             if (count == 0)
                 expected_range = range_second;
             decode_rising();
         end else begin
-            expected_range = range_second;
-            expected_sense = 4'b0001;
-            expected_shorted = 1'b0;
-            expected_chop = 1'b0;
-            expected_fb400 = {1'b0, !expected_range};
-            expected_fb100 = {1'b0, expected_range};
+            decode_held();
         end
         range_second = range_first;
         range_first = range;
     end
 
-    always @(negedge clk)
-        if (en)
+    always @(negedge clk) begin
+        parked = expected_bias == 4'b0001;
+        if (running)
             expected_bias = 4'(1 << (count / 8));
+        else if (stopped)
+            expected_bias = 4'b0001;
+        stopped = !running;
+    end
 
-    // The phase-0 feedback selects are not cleared by en, so they keep their
-    // value until the next rising edge.
+    // en opens the sense gates and closes the shorts at once, and bias stays
+    // where it was
     always @(negedge en) begin
         count = 0;
-        expected_bias = 4'b0001;
-        expected_sense = 4'b0001;
-        expected_shorted = 1'b0;
+        running = 1'b0;
+        expected_sense = 4'b0000;
+        expected_shorted = 1'b1;
         expected_chop = 1'b0;
         expected_fb400[1] = 1'b0;
         expected_fb100[1] = 1'b0;

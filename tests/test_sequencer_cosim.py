@@ -87,35 +87,52 @@ def reference(waves):
     edges = sorted([(t, True) for t in rising] + [(t, False) for t in falling])
 
     k = 0
+    running = stopped = parked = False
     sync = [None, None]
     state = dict.fromkeys(OUTPUTS)
     expected = []
     for when, is_rising in edges:
         enabled = level(waves, "en", when)
+        if not enabled:
+            running = False
+            k = 0
         if is_rising:
             old_sync = sync[1]
             sync = [bool(level(waves, "range", when)), sync[0]]
-            k = (k + 1) % 32 if enabled else 0
-            if not enabled or k == 0:
+            if enabled and (running or parked):
+                running = True
+                k = (k + 1) % 32
+                if k == 0:
+                    state["range_s"] = old_sync
+                phase, slot = k // 8, k % 8
+                selected = [slot != 0 and c == phase % 2 for c in range(2)]
+            else:
+                # count held at zero: sense open, shorts closed, phase-0 feedback kept
                 state["range_s"] = old_sync
-            phase, slot = k // 8, k % 8
-            if not enabled:
-                phase, slot = 0, 1
+                phase, slot = 0, 0
+                selected = [True, state["fb400_1"] or state["fb100_1"] or False]
+                if not enabled:
+                    selected[1] = False
             for h in range(4):
                 state[f"sense{h}"] = slot != 0 and h == phase
             for c in range(2):
-                selected = slot != 0 and c == phase % 2
                 if state["range_s"] is None:
                     state[f"fb400_{c}"] = state[f"fb100_{c}"] = None
                 else:
-                    state[f"fb400_{c}"] = selected and not state["range_s"]
-                    state[f"fb100_{c}"] = selected and state["range_s"]
+                    state[f"fb400_{c}"] = selected[c] and not state["range_s"]
+                    state[f"fb100_{c}"] = selected[c] and state["range_s"]
             state["shorted"] = slot == 0
             state["chop"] = phase % 2 == 1
         else:
-            phase = k // 8 if enabled else 0
-            for h in range(4):
-                state[f"bias{h}"] = h == phase
+            # bias holds one falling edge after the count stops, then returns to phase 0
+            parked = state["bias0"] is True and not any(state[f"bias{h}"] for h in range(1, 4))
+            if running:
+                for h in range(4):
+                    state[f"bias{h}"] = h == k // 8
+            elif stopped:
+                for h in range(4):
+                    state[f"bias{h}"] = h == 0
+            stopped = not running
         expected.append((when, is_rising, dict(state)))
     return expected
 
@@ -163,10 +180,11 @@ def test_sense_phase_order_and_non_overlap(waves):
 
     order = [h for _, h in rises]
     assert all(b == (a + 1) % 4 for a, b in zip(order, order[1:])), order
-    assert rises[0][1] == 1 and falls[0][1] == 0
+    assert rises[0][1] == 0 and falls[0][1] == 0
+    assert enable < rises[0][0] < enable + PERIOD + DELAY_MAX
 
     # every fall is followed one clock later by the next phase's rise
-    for (fall, h), (rise, g) in zip(falls, rises):
+    for (fall, h), (rise, g) in zip(falls, rises[1:]):
         assert g == (h + 1) % 4
         assert abs(rise - fall - PERIOD) < 0.1e-9, (fall, rise)
 
@@ -190,14 +208,17 @@ def test_shorted_fills_the_gap(waves):
         [crossings(time, waves[f"sense{h}"], True) for h in range(4)]))
     assert len(short_rises) == len(sense_falls) >= 7
     assert np.allclose(short_rises, sense_falls, atol=20e-12)
-    assert np.allclose(short_falls, sense_rises[:len(short_falls)], atol=20e-12)
-    assert level(waves, "shorted", 90e-9) == 0
+    assert len(short_falls) == len(sense_rises)
+    assert np.allclose(short_falls, sense_rises, atol=20e-12)
+    assert level(waves, "shorted", 90e-9) == 1
 
 
 def test_bias_rotates_without_gap_or_overlap(waves):
     time = waves["time"]
+    # bias0 leaves the bridge's unknown level at the second falling edge of reset
+    enable = crossings(time, waves["en"], True)[0]
     rises = sorted((t, h) for h in range(4)
-                   for t in crossings(time, waves[f"bias{h}"], True))
+                   for t in crossings(time, waves[f"bias{h}"], True) if t > enable)
     falls = sorted((t, h) for h in range(4)
                    for t in crossings(time, waves[f"bias{h}"], False))
     assert len(rises) == len(falls) >= 7
@@ -212,7 +233,7 @@ def test_bias_rotates_without_gap_or_overlap(waves):
         assert abs(fall - sense_falls[sense_falls < fall][-1] - PERIOD / 2) < 0.1e-9
 
     clock = crossings(time, waves["clk"], None)
-    samples = clock[clock < time[-1] - PERIOD / 4] + PERIOD / 4
+    samples = clock[(clock > enable) & (clock < time[-1] - PERIOD / 4)] + PERIOD / 4
     count = sum(level(waves, f"bias{h}", samples).astype(int) for h in range(4))
     assert np.all(count == 1)
 
@@ -245,8 +266,8 @@ def test_range_s_changes_only_at_count_zero(waves):
     assert not level(waves, "fb400_0", changes[0] + 2 * PERIOD)
 
 
-def test_static_phase_zero_in_reset(waves):
+def test_balanced_reset(waves):
     samples = np.arange(40e-9, 95e-9, PERIOD / 4)
     for name in OUTPUTS:
-        wanted = name in ("bias0", "sense0", "fb400_0")
+        wanted = name in ("bias0", "fb400_0", "shorted")
         assert np.all(level(waves, name, samples) == wanted), name
