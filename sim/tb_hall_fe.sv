@@ -92,19 +92,37 @@ module tb_hall_fe;
         return count;
     endfunction
 
-    // clock count since en rose
-    int      clocks = 0;
-    realtime rise_time = 0.0;
-    realtime fall_time = 0.0;
-    realtime en_time = 0.0;
-    bit      started = 1'b0;
+    // clock count since the sequencer started
+    // After en rises the count starts at the first rising edge at which bias
+    // has been in phase 0 for a whole clock, which is the first one after a
+    // reset of three clocks or more.
+    int         clocks = 0;
+    realtime    rise_time = 0.0;
+    realtime    fall_time = 0.0;
+    realtime    en_time = 0.0;
+    realtime    start_time = -1.0;
+    realtime    stop_time = 0.0;
+    bit         started = 1'b0;
+    logic [3:0] bias_at_rise = 4'bxxxx;
+    int         starts = 0;
+    int         late_starts = 0;
+    int         stops = 0;
 
     always @(posedge clk) begin
         rise_time = $realtime;
-        if (en) begin
-            clocks++;
-            started = 1'b1;
+        if (en && !started) begin
+            if (bias === 4'b0001 && bias_at_rise === 4'b0001) begin
+                started = 1'b1;
+                start_time = $realtime;
+                clocks = 0;
+                starts++;
+                if ($realtime - en_time > PERIOD)
+                    late_starts++;
+            end
         end
+        if (en && started)
+            clocks++;
+        bias_at_rise = bias;
     end
 
     always @(negedge clk)
@@ -112,8 +130,12 @@ module tb_hall_fe;
 
     always @(en) begin
         en_time = $realtime;
-        clocks = 0;
-        started = 1'b0;
+        if (!en && started) begin
+            stop_time = $realtime;
+            stops++;
+        end
+        if (!en)
+            started = 1'b0;
     end
 
     function automatic int slot();
@@ -176,23 +198,31 @@ module tb_hall_fe;
             expect_true(range_s === range, $sformatf("range_s %b not taken from range %b", range_s, range));
     endtask
 
+    // reset state: sense open, the shorts closed, phase-0 feedback of the
+    // range, no chopping
+    // The sense gates and shorts move when en falls, the phase-0 feedback
+    // selects at the next rising edge and bias at the second falling edge, so
+    // those two are checked from two clocks after the count stopped. The same
+    // state holds after en rises until the count starts.
     task automatic check_reset();
         reset_samples++;
-        expect_true(bias === 4'b0001 && sense === 4'b0001, $sformatf("bias %b sense %b in reset", bias, sense));
-        expect_true(shorted === 1'b0 && chop_out === 1'b0,
-                    $sformatf("shorted %b chop_out %b in reset", shorted, chop_out));
-        expect_true(fb400 === {1'b0, !range_s} && fb100 === {1'b0, range_s},
-                    $sformatf("fb400 %b fb100 %b with range_s %b in reset", fb400, fb100, range_s));
+        expect_true(sense === 4'b0000 && shorted === 1'b1 && chop_out === 1'b0,
+                    $sformatf("sense %b shorted %b chop_out %b in reset", sense, shorted, chop_out));
+        expect_true(fb400[1] === 1'b0 && fb100[1] === 1'b0,
+                    $sformatf("crossed feedback fb400 %b fb100 %b in reset", fb400, fb100));
+        if ($realtime - stop_time > 2.0 * PERIOD) begin
+            expect_true(bias === 4'b0001, $sformatf("bias %b in reset", bias));
+            expect_true(fb400 === {1'b0, !range_s} && fb100 === {1'b0, range_s},
+                        $sformatf("fb400 %b fb100 %b with range_s %b in reset", fb400, fb100, range_s));
+        end
     endtask
 
-    // The phase-0 feedback selects follow range_s on the clock, so the reset
-    // state is checked from two clocks after en falls.
     task automatic sample(bit high);
         if ($realtime < 4.0 * PERIOD)
             return;
         if (en && started)
             check_running(high);
-        else if (!en && $realtime - en_time > 2.0 * PERIOD)
+        else
             check_reset();
     endtask
 
@@ -200,9 +230,15 @@ module tb_hall_fe;
     always @(negedge clk) #(PERIOD / 4) sample(1'b0);
 
     // non-overlap of sense and bias
+    // While the count runs, bias rotates half a clock after the sense gates
+    // open and half a clock before the next one closes. Its return to phase 0
+    // in reset must come a whole clock after the sense gates opened and after
+    // en fell, and a whole clock before any sense gate closes again.
     realtime sense_off_time = 0.0;
     realtime bias_time = 0.0;
+    bit      bias_rotated = 1'b0;
     int      bias_changes = 0;
+    int      reset_moves = 0;
     int      sense_turn_ons = 0;
 
     function automatic bit running();
@@ -210,15 +246,59 @@ module tb_hall_fe;
     endfunction
 
     always @(bias) begin
-        if (running()) begin
+        bias_time = $realtime;
+        bias_rotated = running();
+        expect_true(gates_on(bias) == 1, $sformatf("bias %b not one-hot", bias));
+        expect_true(sense === 4'b0000, $sformatf("bias changes to %b with sense %b on", bias, sense));
+        expect_true(shorted === 1'b1, "bias changes outside the short");
+        if (bias_rotated) begin
             bias_changes++;
-            bias_time = $realtime;
-            expect_true(gates_on(bias) == 1, $sformatf("bias %b not one-hot", bias));
-            expect_true(sense === 4'b0000, $sformatf("bias changes to %b with sense %b on", bias, sense));
-            expect_true(shorted === 1'b1, "bias changes outside the short");
             expect_true($realtime - sense_off_time >= PERIOD / 2 - TOLERANCE_NS,
                         $sformatf("bias changes %.3f ns after the sense gates turned off",
                                   $realtime - sense_off_time));
+        end else begin
+            reset_moves++;
+            expect_true(bias === 4'b0001, $sformatf("bias moves to %b in reset", bias));
+            expect_true($realtime - sense_off_time >= PERIOD - TOLERANCE_NS,
+                        $sformatf("bias returns %.3f ns after the sense gates turned off",
+                                  $realtime - sense_off_time));
+            expect_true($realtime - stop_time >= PERIOD - TOLERANCE_NS,
+                        $sformatf("bias returns %.3f ns after en fell", $realtime - stop_time));
+        end
+    end
+
+    // no sense gate on while bias differs from its value one clock earlier,
+    // unless the difference is a rotation of the running count
+    logic [3:0] bias_delayed;
+    int         delayed_checks = 0;
+
+    always @(bias)
+        bias_delayed <= #(PERIOD) bias;
+
+    always @(sense or bias or bias_delayed) begin
+        #0;
+        if (gates_on(sense) > 0 && !bias_rotated) begin
+            delayed_checks++;
+            expect_true(bias === bias_delayed,
+                        $sformatf("sense %b on while bias %b was %b one clock earlier", sense, bias, bias_delayed));
+        end
+    end
+
+    // entry to reset: the sense gates open and the shorts close when en
+    // falls, and bias stays where it was
+    int entries = 0;
+
+    always @(negedge en) begin
+        logic [3:0] bias_before;
+        bias_before = bias;
+        #(TOLERANCE_NS);
+        if ($realtime > 4.0 * PERIOD) begin
+            entries++;
+            expect_true(sense === 4'b0000 && shorted === 1'b1 && chop_out === 1'b0,
+                        $sformatf("sense %b shorted %b chop_out %b as en falls", sense, shorted, chop_out));
+            expect_true(fb400[1] === 1'b0 && fb100[1] === 1'b0,
+                        $sformatf("crossed feedback fb400 %b fb100 %b as en falls", fb400, fb100));
+            expect_true(bias === bias_before, $sformatf("bias moves from %b to %b as en falls", bias_before, bias));
         end
     end
 
@@ -235,21 +315,22 @@ module tb_hall_fe;
         end
     end
 
-    logic [3:0] sense_before = 4'b0001;
+    // A start after a reset shorter than a clock can close the same sense
+    // gate again sooner, with bias unchanged, so the gap is not checked there.
+    logic [3:0] sense_before = 4'bxxxx;
 
     always @(sense) begin
-        if (running()) begin
-            if (sense == 4'b0000 && sense_before != 4'b0000) begin
-                sense_off_time = $realtime;
-            end else if (sense != 4'b0000 && sense_before == 4'b0000) begin
-                sense_turn_ons++;
+        if (sense === 4'b0000 && sense_before !== 4'b0000) begin
+            sense_off_time = $realtime;
+        end else if (sense !== 4'b0000 && sense_before === 4'b0000) begin
+            sense_turn_ons++;
+            if ($realtime != start_time)
                 expect_true($realtime - sense_off_time >= PERIOD - TOLERANCE_NS,
                             $sformatf("sense off for %.3f ns only", $realtime - sense_off_time));
-                expect_true($realtime - bias_time >= PERIOD / 2 - TOLERANCE_NS,
-                            $sformatf("sense on %.3f ns after the bias changed", $realtime - bias_time));
-            end else begin
-                fail($sformatf("sense moves from %b to %b with no gap", sense_before, sense));
-            end
+            expect_true($realtime - bias_time >= PERIOD / 2 - TOLERANCE_NS,
+                        $sformatf("sense on %.3f ns after the bias changed", $realtime - bias_time));
+        end else if (running()) begin
+            fail($sformatf("sense moves from %b to %b with no gap", sense_before, sense));
         end
         sense_before = sense;
     end
@@ -330,8 +411,9 @@ module tb_hall_fe;
         end
     end
 
-    // stimulus: range at random times, some held long enough to settle, and
-    // en dropped once
+    // stimulus: range at random times, some held long enough to settle, en
+    // dropped at random phases, some drops shorter than the return of bias,
+    // and one reset long enough for the output to balance
     int seed = SEED;
 
     function automatic real random_ns(real low, real high);
@@ -349,30 +431,69 @@ module tb_hall_fe;
         end
     endtask
 
+    task automatic drop_enable(int times);
+        repeat (times) begin
+            #(random_ns(20.0, 800.0)) en = 1'b0;
+            if ($unsigned($random(seed)) % 3 == 0)
+                #(random_ns(1.0, 40.0));
+            else
+                #(random_ns(40.0, 200.0));
+            en = 1'b1;
+        end
+    endtask
+
+    // output in a long reset, averaged over one spinning period, against
+    // 1 % of full scale
+    localparam real BALANCE_V = 4.0e-3;
+    int balance_checks = 0;
+
+    task automatic check_balance();
+        real sum = 0.0;
+        repeat (32 * 64) begin
+            #(PERIOD / 64);
+            sum += outp - outn;
+        end
+        balance_checks++;
+        if (verbose)
+            $display("%10.3f ns: output %.6f V in reset", $realtime, sum / (32 * 64));
+        expect_true(sum / (32 * 64) <= BALANCE_V && sum / (32 * 64) >= -BALANCE_V,
+                    $sformatf("output %.4f V in reset, not balanced", sum / (32 * 64)));
+    endtask
+
     initial begin
         verbose = $test$plusargs("verbose");
         read_loop_parameters();
         if (verbose)
-            $display("loop time constant %.3f us at gain 400, %.3f us at gain 100",
-                     loop_tau_ns(1'b0) / 1000.0, loop_tau_ns(1'b1) / 1000.0);
+            $display("loop time constant %.3f us at gain 400, %.3f us at gain 100, %.3f and %.3f us in reset",
+                     loop_tau_ns(1'b0) / 1000.0, loop_tau_ns(1'b1) / 1000.0,
+                     reset_tau_ns(1'b0) / 1000.0, reset_tau_ns(1'b1) / 1000.0);
         field_mt = 12.0;
 
         #(random_ns(40.0, 80.0)) en = 1'b1;
         toggle_range(12);
+        drop_enable(40);
 
+        // long reset, with the field moved and range changed inside it
         #(random_ns(100.0, 300.0)) en = 1'b0;
         #(random_ns(5.0, 60.0)) range = !range;
         field_mt = -12.0;
-        #(random_ns(40.0, 200.0)) en = 1'b1;
+        #(8.0 * reset_tau_ns(range));
+        check_balance();
+        #(random_ns(0.0, PERIOD)) en = 1'b1;
         toggle_range(12);
         #11000.0;
 
         expect_true(table_samples > 2000 && reset_samples > 10 && bias_changes > 50
-                    && sense_turn_ons > 50 && range_s_changes > 8 && settle_checks > 6,
+                    && sense_turn_ons > 50 && range_s_changes > 8 && settle_checks > 6
+                    && entries > 30 && stops > 30 && reset_moves > 15 && late_starts > 3
+                    && delayed_checks > 30 && balance_checks == 1,
                     "too few events checked");
         if (verbose)
-            $display("checks = %0d, range_s changes = %0d, settling checks = %0d",
-                     checks, range_s_changes, settle_checks);
+            $display({"checks = %0d, table samples = %0d, reset samples = %0d, rotations = %0d, sense turn-ons = %0d, ",
+                      "range_s changes = %0d, settling checks = %0d, entries = %0d, stops = %0d, bias returns = %0d, ",
+                      "late starts = %0d, delayed-bias checks = %0d"},
+                     checks, table_samples, reset_samples, bias_changes, sense_turn_ons, range_s_changes, settle_checks,
+                     entries, stops, reset_moves, late_starts, delayed_checks);
         $display("failures = %0d", failures);
         $finish(0);
     end
