@@ -37,14 +37,14 @@ set xtrtol=7
 set wr_singlescale
 set wr_vecnames
 option numdgt=15
-save bfield outp outn xdut.chop
+save bfield outp outn xdut.chop en
 tran 1n 22u
 
 let b = v(bfield)
 let vd = v(outp) - v(outn)
 let vc = (v(outp) + v(outn)) / 2
 let chop = v(xdut.chop)
-wrdata function.txt b vd vc chop
+wrdata function.txt b vd vc chop en
 .endc
 
 .end

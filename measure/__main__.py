@@ -20,28 +20,53 @@ from .waves import (
     moving_average,
     read_table,
     segments,
+    threshold,
 )
 
 SENSITIVITY = 0.040e-3
 FULL_SCALE = 0.4
 
 
+def settle_after(path, time, output, period, origin, final, band, end, where):
+    """Time from origin until the trailing one-period mean of output last leaves final +/- band, 0 if it never does."""
+    at = time[(time >= time[0] + period) & (time <= end)]
+    try:
+        leave = last_band_exit(at, moving_average(time, output, period, at), final, band)
+    except MeasureError:
+        raise MeasureError(f"{path}: vd is outside its final value +/- {band * 1e3:g} mV at the end of {where}") from None
+    if leave is None:
+        return 0.0
+    return max(leave - origin, 0.0)
+
+
 def function(args):
     path = args.dir / "function.txt"
-    table = read_table(path, ["b", "vd", "vc", "chop"])
+    table = read_table(path, ["b", "vd", "vc", "chop", "en"])
     time = table["time"]
     edges, period = chop_edges(path, table)
     found = segments(time, table["b"], period)
 
-    outputs, commons = [], []
+    outputs, commons, windows = [], [], []
     for field in (10.0, -10.0):
-        start, end = last_periods(path, edges, find_segment(path, found, field), args.periods)
+        segment = find_segment(path, found, field)
+        start, end = last_periods(path, edges, segment, args.periods)
         outputs.append(average(time, table["vd"], start, end))
         commons.append(average(time, table["vc"], start, end))
+        windows.append((segment, start))
+
+    # enable to settled at +10 mT: en must rise inside that segment, before its window
+    (_, begin, finish), window = windows[0]
+    rises = crossings(time, table["en"], threshold(table["en"]), rising=True)
+    rises = rises[(rises >= begin) & (rises < window)]
+    if not rises.size:
+        raise MeasureError(f"{path}: en does not rise in the +10 mT segment before its window")
+    enable = settle_after(path, time, table["vd"], period, rises[-1], outputs[0], args.band * 1e-3, finish,
+                          "the +10 mT segment")
 
     return {
         "field_mt": (outputs[0] - outputs[1]) / 2 / (400 * SENSITIVITY),
         "vcm_v": np.mean(commons),
+        "enable_us": enable * 1e6,
     }
 
 
@@ -141,15 +166,7 @@ def settle_time(path, periods, band):
     ramp_end = ramp[0] if ramp.size else time[0]
     start, end = last_periods(path, edges, (None, time[0], time[-1]), periods, "record")
     final = average(time, output, start, end)
-
-    at = time[time >= time[0] + period]
-    try:
-        leave = last_band_exit(at, moving_average(time, output, period, at), final, band)
-    except MeasureError:
-        raise MeasureError(f"{path}: vd is outside its final value +/- {band * 1e3:g} mV at the end of the record") from None
-    if leave is None:
-        return 0.0
-    return max(leave - ramp_end, 0.0)
+    return settle_after(path, time, output, period, ramp_end, final, band, time[-1], "the record")
 
 
 def startup(args):
@@ -174,7 +191,7 @@ def main(argv=None):
     parser.add_argument("--dir", type=Path, default=Path(os.environ.get("SIGNOFF_DIR") or "."),
                         help="folder with the wrdata files (default $SIGNOFF_DIR, else the current folder)")
     parser.add_argument("--periods", type=int, default=16, help="whole chopping periods averaged (default 16)")
-    parser.add_argument("--band", type=float, default=4.0, help="startup settling band in mV (default 4)")
+    parser.add_argument("--band", type=float, default=4.0, help="settling band of startup and enable_us in mV (default 4)")
     args = parser.parse_args(argv)
     if args.periods < 1:
         parser.error("--periods must be at least 1")

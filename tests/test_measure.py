@@ -129,15 +129,47 @@ def assert_fails(bench, folder, capsys, reason, *options):
 
 # function
 
+def enable(time, at):
+    return SUPPLY * np.clip((time - at) / EDGE, 0, 1)
+
+
 def function_table(gain=400.0):
     def output(time, field):
         return gain * SENSITIVITY * field + 3e-3 + triangle(time, 0.3)
 
     def common(time, field):
-        return {"vc": 0.8 + 0.01 * np.sign(np.mod(time, PERIOD) - PERIOD / 2)}
+        return {"vc": 0.8 + 0.01 * np.sign(np.mod(time, PERIOD) - PERIOD / 2), "en": enable(time, 2.5e-6)}
 
     schedule = [(0.0, 2e-6), (10.0, 6e-6), (-10.0, 6e-6)]
     return field_table(schedule, output, extra=common)
+
+
+SEGMENT = 8e-6
+
+
+def enable_table(tau, enable_at, gain=400.0):
+    """+10 mT from the start, en rising at enable_at, the output leaving 0 V with time constant tau, then -10 mT settled."""
+    step = gain * SENSITIVITY * 10.0
+
+    def output(time, field):
+        settling = np.where(time < enable_at, -step, -step * np.exp(-np.maximum(time - enable_at, 0.0) / tau))
+        settled = np.where(time <= SEGMENT, step + settling, gain * SENSITIVITY * field)
+        return settled + 3e-3 + triangle(time, 0.3)
+
+    def common(time, field):
+        return {"vc": np.full(time.size, 0.8), "en": enable(time, enable_at)}
+
+    return field_table([(10.0, SEGMENT), (-10.0, 6e-6)], output, extra=common)
+
+
+def expected_enable(tau, enable_at, gain=400.0, band=4e-3, periods=16):
+    """Time after en at which the one-period mean of the settling enters the band around the window's mean."""
+    step = abs(gain * SENSITIVITY * 10.0)
+    end = np.floor((SEGMENT - PERIOD / 2) / PERIOD) * PERIOD + PERIOD / 2 + EDGE / 2
+    start = end - periods * PERIOD
+    left = step * tau * (math.exp(-(start - enable_at) / tau) - math.exp(-(end - enable_at) / tau)) / (end - start)
+    mean = tau / PERIOD * math.expm1(PERIOD / tau)
+    return tau * math.log(step * mean / (band + left))
 
 
 def test_function_reads_back_field(tmp_path, capsys):
@@ -148,6 +180,47 @@ def test_function_reads_back_field(tmp_path, capsys):
     assert figures["vcm_v"] == pytest.approx(0.8, abs=2e-4)
 
 
+@pytest.mark.parametrize("tau, enable_at, gain", [(0.5e-6, 0.6e-6, 400.0), (0.5e-6, 1.4e-6, 400.0),
+                                                 (0.25e-6, 1.0e-6, 400.0), (0.5e-6, 1.0e-6, -400.0)])
+def test_enable_to_settled(tmp_path, capsys, tau, enable_at, gain):
+    write_table(tmp_path / "function.txt", enable_table(tau, enable_at, gain))
+    code, figures, _ = run("function", tmp_path, capsys)
+    assert code == 0
+    assert figures["enable_us"] == pytest.approx(expected_enable(tau, enable_at, gain) * 1e6, abs=0.01)
+    assert figures["field_mt"] == pytest.approx(10.0 * gain / 400.0, rel=1e-3)
+
+
+def test_enable_band_option(tmp_path, capsys):
+    write_table(tmp_path / "function.txt", enable_table(0.5e-6, 1.0e-6))
+    code, figures, _ = run("function", tmp_path, capsys, "--band", "8")
+    assert code == 0
+    assert figures["enable_us"] == pytest.approx(expected_enable(0.5e-6, 1.0e-6, band=8e-3) * 1e6, abs=0.01)
+
+
+def test_enable_unsettled_segment_fails(tmp_path, capsys):
+    write_table(tmp_path / "function.txt", enable_table(3e-6, 1.0e-6))
+    assert_fails("function", tmp_path, capsys, "at the end of the +10 mT segment")
+
+
+def test_enable_without_a_rise_fails(tmp_path, capsys):
+    table = enable_table(0.5e-6, 1.0e-6)
+    table["en"] = np.full(table["time"].size, SUPPLY)
+    write_table(tmp_path / "function.txt", table)
+    assert_fails("function", tmp_path, capsys, "en does not rise")
+
+
+def test_enable_rising_inside_the_window_fails(tmp_path, capsys):
+    write_table(tmp_path / "function.txt", enable_table(0.1e-6, 5.0e-6))
+    assert_fails("function", tmp_path, capsys, "en does not rise")
+
+
+def test_enable_without_its_column_fails(tmp_path, capsys):
+    table = enable_table(0.5e-6, 1.0e-6)
+    del table["en"]
+    write_table(tmp_path / "function.txt", table)
+    assert_fails("function", tmp_path, capsys, "missing column en")
+
+
 def test_function_truncated_in_last_segment_fails(tmp_path, capsys):
     write_table(tmp_path / "function.txt", cut(function_table(), 11e-6))
     assert_fails("function", tmp_path, capsys, "whole chopping periods")
@@ -155,7 +228,7 @@ def test_function_truncated_in_last_segment_fails(tmp_path, capsys):
 
 def test_function_missing_segment_fails(tmp_path, capsys):
     table = field_table([(0.0, 2e-6), (10.0, 6e-6), (-9.0, 6e-6)], lambda time, field: 0.016 * field,
-                        extra=lambda time, field: {"vc": np.full(time.size, 0.8)})
+                        extra=lambda time, field: {"vc": np.full(time.size, 0.8), "en": enable(time, 2.5e-6)})
     write_table(tmp_path / "function.txt", table)
     assert_fails("function", tmp_path, capsys, "no constant-field segment at -10 mT")
 
