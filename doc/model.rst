@@ -197,3 +197,10 @@ The model has no noise, no mismatch and no nonlinearity other than clipping.
 The string's own lag and the other poles of the loop are lumped into the
 output pole. The residual offset is taken from the transistor runs without
 mismatch, so it is the systematic part only.
+
+In reset the model always settles to the balanced output. The transistors do
+so from a running channel, with a time constant of 4.3 us at gain 400 and tt
+(the function bench with en dropped after 8 us) against the model's 4.2 us.
+A channel that enters reset with both outputs at the supply, as the benches
+do from their operating point with every switch open, stays there until en
+rises.
