@@ -15,16 +15,21 @@ riref reference iref 5meg
 
 * clock, enable and range
 * The co-simulated sequencer starts once per ngspice process, with no reset and
-* no second instance, so both ranges share one run and range rises at 20 us.
+* no second instance, so both ranges share one run and range rises at 18 us.
 vclock clock_source 0 pulse(0 {vdd} 5n 0.2n 0.2n 7.6125n 15.625n)
 rclock clock_source clk 50
 venable enable_source 0 pwl(0 0 0.2u 0 0.201u {vdd})
 renable enable_source en 1k
-vrange range_source 0 pwl(0 0 20u 0 20.001u {vdd})
+vrange range_source 0 pwl(0 0 18u 0 18.001u {vdd})
 rrange range_source range 1k
 
 * field in mT
-vfield bfield 0 pwl(0 0 10u 0 10.01u 2 20u 2 20.01u 0 26u 0 26.01u 8 34u 8)
+* The gain-400 step has 10 us, 6.6 loop time constants at ss_hot (105.5 kHz),
+* and the gain-100 step 4.5 us, the 16 chopping periods that the fit needs.
+* Ahead of the gain-400 step, 8 us at zero field leave under 0.1 mV of the
+* start's common-mode transient at ss_hot, and ahead of the gain-100 step 3 us
+* give 7 gain-100 time constants there (481 kHz) after range_s has moved.
+vfield bfield 0 pwl(0 0 8u 0 8.01u 2 18u 2 18.01u 0 21u 0 21.01u 8 25.5u 8)
 
 xdut vdd 0 clk en range iref pa pb pc pd outp outn hall_fe
 xplate pa pb pc pd bfield hall_plate
@@ -40,7 +45,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=15
 save vdd range bfield outp outn xdut.chop
-tran 1n 34u
+tran 1n 25.5u
 
 let b = v(bfield)
 let vd = v(outp) - v(outn)

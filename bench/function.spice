@@ -22,7 +22,11 @@ vrange range_source 0 0
 rrange range_source range 1k
 
 * field in mT
-vfield bfield 0 pwl(0 10 12u 10 12.01u -10 22u -10)
+* Each level ends with the 4 chopping periods (1 us) that the measurement
+* averages, 9 us or 6 loop time constants at ss_hot (105.5 kHz) after the step
+* or after en. The start from en is half the size of the step, so its
+* common-mode transient (about 1.5 us at ss_hot) leaves no more residue.
+vfield bfield 0 pwl(0 10 11u 10 11.01u -10 21u -10)
 
 xdut vdd 0 clk en range iref pa pb pc pd outp outn hall_fe
 xplate pa pb pc pd bfield hall_plate
@@ -38,7 +42,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=15
 save bfield outp outn xdut.chop en
-tran 1n 22u
+tran 1n 21u
 
 let b = v(bfield)
 let vd = v(outp) - v(outn)

@@ -15,19 +15,23 @@ riref reference iref 5meg
 
 * clock, enable and range
 * The co-simulated sequencer starts once per ngspice process, with no reset and
-* no second instance, so both ranges share one run and range rises at 22 us.
+* no second instance, so both ranges share one run and range rises at 21 us.
 vclock clock_source 0 pulse(0 {vdd} 5n 0.2n 0.2n 7.6125n 15.625n)
 rclock clock_source clk 50
 venable enable_source 0 pwl(0 0 0.2u 0 0.201u {vdd})
 renable enable_source en 1k
-vrange range_source 0 pwl(0 0 22u 0 22.001u {vdd})
+vrange range_source 0 pwl(0 0 21u 0 21.001u {vdd})
 rrange range_source range 1k
 
 * field in mT
-* Each level lasts 10 us and the measurement averages its last 4 chopping
-* periods (1 us), so a gain-400 level settles for 9 us, 6 loop time constants
-* at ss_hot.
-vfield bfield 0 pwl(0 12.5 12u 12.5 12.01u -12.5 22u -12.5 22.01u 50 32u 50 32.01u -50 42u -50)
+* The measurement averages the last 4 chopping periods (1 us) of each level. A
+* gain-400 level lasts 10 us, so it settles for 9 us, 6 loop time constants at
+* ss_hot (105.5 kHz). The first starts from the balanced output at en, half
+* the others' step, and its 0.8 us more cover the start's common-mode
+* transient (about 1.5 us there). A gain-100 level lasts 4 us, so it settles
+* for 3 us, 9 time constants there (481 kHz), of which range_s can take the
+* first 0.53 us.
+vfield bfield 0 pwl(0 12.5 11u 12.5 11.01u -12.5 21u -12.5 21.01u 50 25u 50 25.01u -50 29u -50)
 
 xdut vdd 0 clk en range iref pa pb pc pd outp outn hall_fe
 xplate pa pb pc pd bfield hall_plate
@@ -43,7 +47,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=15
 save vdd range bfield outp outn xdut.xcore.xopen.in1p xdut.xcore.xopen.in1n xdut.chop xdut.shorted
-tran 1n 42u
+tran 1n 29u
 
 let b = v(bfield)
 let vd = v(outp) - v(outn)

@@ -4,13 +4,17 @@ Hall front end linearity bench, nine fields at gain 400 then nine at gain 100
 
 * field point lengths
 * Each point averages its last 2 chopping periods (0.5 us, one spinning period).
-* A gain-400 point settles for 11 us before that, 7.3 loop time constants at
-* ss_hot (105.5 kHz); a gain-100 point settles for 3 us, 9 time constants there
+* A gain-400 point settles for 10.7 us before that, 7.1 loop time constants at
+* ss_hot (105.5 kHz), and a gain-100 point for 2.4 us, 7.3 time constants there
 * (481 kHz).
-.param point400=11.5u
-.param point100=3.5u
-* extra time on the first point for start-up after en rises
-.param lead=5u
+.param point400=11.2u
+.param point100=2.9u
+* The first point starts from the balanced output at en with a step four times
+* the others', and range_s can take 0.53 us of the first gain-100 point, whose
+* step is eight times the others'. lead and turn leave each of them no more
+* residue than the other points.
+.param lead=4u
+.param turn=1u
 
 * no .temp here, because a deck's own .temp overrides the corner temperature
 .include ../bench/channel.spice
@@ -45,22 +49,22 @@ vfield bfield 0 pwl(0 -25
 + {lead+7*point400} 12.5 {lead+7*point400+1e-8} 18.75
 + {lead+8*point400} 18.75 {lead+8*point400+1e-8} 25
 + {lead+9*point400} 25 {lead+9*point400+1e-8} -100
-+ {lead+9*point400+1*point100} -100 {lead+9*point400+1*point100+1e-8} -75
-+ {lead+9*point400+2*point100} -75 {lead+9*point400+2*point100+1e-8} -50
-+ {lead+9*point400+3*point100} -50 {lead+9*point400+3*point100+1e-8} -25
-+ {lead+9*point400+4*point100} -25 {lead+9*point400+4*point100+1e-8} 0
-+ {lead+9*point400+5*point100} 0 {lead+9*point400+5*point100+1e-8} 25
-+ {lead+9*point400+6*point100} 25 {lead+9*point400+6*point100+1e-8} 50
-+ {lead+9*point400+7*point100} 50 {lead+9*point400+7*point100+1e-8} 75
-+ {lead+9*point400+8*point100} 75 {lead+9*point400+8*point100+1e-8} 100
-+ {lead+9*point400+9*point100} 100)
++ {lead+9*point400+turn+1*point100} -100 {lead+9*point400+turn+1*point100+1e-8} -75
++ {lead+9*point400+turn+2*point100} -75 {lead+9*point400+turn+2*point100+1e-8} -50
++ {lead+9*point400+turn+3*point100} -50 {lead+9*point400+turn+3*point100+1e-8} -25
++ {lead+9*point400+turn+4*point100} -25 {lead+9*point400+turn+4*point100+1e-8} 0
++ {lead+9*point400+turn+5*point100} 0 {lead+9*point400+turn+5*point100+1e-8} 25
++ {lead+9*point400+turn+6*point100} 25 {lead+9*point400+turn+6*point100+1e-8} 50
++ {lead+9*point400+turn+7*point100} 50 {lead+9*point400+turn+7*point100+1e-8} 75
++ {lead+9*point400+turn+8*point100} 75 {lead+9*point400+turn+8*point100+1e-8} 100
++ {lead+9*point400+turn+9*point100} 100)
 
 xdut vdd 0 clk en range iref pa pb pc pd outp outn hall_fe
 xplate pa pb pc pd bfield hall_plate
 cloadp outp 0 10p
 cloadn outn 0 10p
 
-.tran 1n {lead+9*point400+9*point100}
+.tran 1n {lead+9*point400+turn+9*point100}
 
 .control
 set num_threads=1

@@ -24,7 +24,7 @@ vrange range_source 0 0
 rrange range_source range 1k
 
 * field in mT
-vfield bfield 0 pwl(0 0 8u 0)
+vfield bfield 0 pwl(0 0 5u 0)
 
 xdut vdd 0 clk en range iref pa pb pc pd outp outn hall_fe
 xplate pa pb pc pd bfield hall_plate
@@ -37,16 +37,17 @@ set num_threads=1
 * edge, so xtrtol restores the default of 7.
 set xtrtol=7
 save vdd vsupply#branch xdut.chop
-tran 1n 8u
+tran 1n 5u
 
-* mean over 6 to 8 us, four whole spinning periods of 500 ns
+* mean over 3 to 5 us, four whole spinning periods of 500 ns, after the start's
+* common-mode transient
 * A failed meas leaves its vector as it was, so the check starts from 0.
 let half = v(vdd)[0] / 2
 let chop_last = 0
-meas tran vsupply_mean avg i(vsupply) from=6u to=8u
-meas tran chop_last when v(xdut.chop)=$&half rise=4 from=6u to=8u
-if chop_last < 6u
-  echo "supply: chop does not toggle from 6 to 8 us, so the sequencer is not running"
+meas tran vsupply_mean avg i(vsupply) from=3u to=5u
+meas tran chop_last when v(xdut.chop)=$&half rise=4 from=3u to=5u
+if chop_last < 3u
+  echo "supply: chop does not toggle from 3 to 5 us, so the sequencer is not running"
   quit 1
 end
 let idd_ma = -vsupply_mean * 1000
