@@ -15,13 +15,17 @@ module sequencer (
 
     logic [4:0] k;
     logic [4:0] k_next;
+    logic       counting;
+    logic       leaving;
     logic [1:0] range_sync;
-    logic       range_load;
     logic       range_next;
     logic       running;
-    logic       start;
     logic       stopped;
     logic       parked;
+    logic       crossed;
+    logic       opened;
+    logic [3:0] sense_running;
+    logic       shorted_running;
     logic       active;
     logic [1:0] select;
     logic       fb400_even;
@@ -30,63 +34,74 @@ module sequencer (
     logic       fb100_odd;
 
     // decode of the next count
-    assign k_next = k + 5'd1;
+    // The count also runs in reset once bias is parked in phase 0, so the
+    // choppers keep going. Until then it waits one step ahead of slot 0 of
+    // phase 0, which the decode sees as that slot.
+    assign counting = running || parked;
+    assign k_next = counting ? k + 5'd1 : 5'd0;
     assign active = k_next[2:0] != 3'd0;
     assign select = active ? (2'b01 << k_next[3]) : 2'b00;
 
-    // The count starts once bias has held phase 0 for a whole clock.
-    assign start = running || parked;
+    // release at the edge that starts slot 0 of phase 0
+    assign leaving = en && parked && !running && k_next == 5'd0;
+
+    always_ff @(posedge clk)
+        if (counting)
+            k <= k_next;
+        else
+            k <= 5'd31;
 
     // range synchroniser
-    assign range_load = !en || !start || k_next == 5'd0;
-    assign range_next = range_load ? range_sync[1] : range_s;
+    assign range_next = k_next == 5'd0 ? range_sync[1] : range_s;
 
     always_ff @(posedge clk) begin
         range_sync <= {range_sync[0], range};
         range_s <= range_next;
     end
 
-    // counter and rising-edge outputs
-    // en low opens the sense gates and closes the shorts at once, and the
-    // count waits at zero until bias has returned to phase 0.
+    // sense gates and shorts of the running sequence
+    // en low opens the sense gates and closes the shorts at once.
     always_ff @(posedge clk or negedge en) begin
         if (!en) begin
             running <= 1'b0;
-            k <= 5'd0;
-            sense <= 4'b0000;
-            shorted <= 1'b1;
-            chop_out <= 1'b0;
-            fb400_odd <= 1'b0;
-            fb100_odd <= 1'b0;
-        end else if (start) begin
-            running <= 1'b1;
-            k <= k_next;
-            sense <= active ? (4'b0001 << k_next[4:3]) : 4'b0000;
-            shorted <= !active;
-            chop_out <= k_next[3];
-            fb400_odd <= select[1] && !range_next;
-            fb100_odd <= select[1] && range_next;
+            sense_running <= 4'b0000;
+            shorted_running <= 1'b1;
+        end else begin
+            running <= running || leaving;
+            sense_running <= running && active ? (4'b0001 << k_next[4:3]) : 4'b0000;
+            shorted_running <= !(running && active);
         end
     end
 
-    // The phase-0 feedback selects follow range_s while the count is held, so
-    // they load on every clock and have no asynchronous clear. The count sits
-    // at zero in reset, which makes the same decode close them.
+    // choppers, feedback selects and the reset's sense and shorts
+    // In reset the sense gates of phases 0 and 2 close together, which ties
+    // both GM1 inputs to pb and pd, the plate's sense common mode in phase 0.
+    // The shorts then open outside slot 0 as they do while running, because
+    // GM2's short would otherwise divide the feedback to about a fifth, too
+    // little to pull a railed output back at ss_cold.
     always_ff @(posedge clk) begin
+        chop_out <= k_next[3];
         fb400_even <= select[0] && !range_next;
         fb100_even <= select[0] && range_next;
+        fb400_odd <= select[1] && !range_next;
+        fb100_odd <= select[1] && range_next;
+        crossed <= parked && !running && !leaving;
+        opened <= !running && active;
     end
 
+    assign sense = sense_running | {1'b0, crossed, 1'b0, crossed};
+    assign shorted = shorted_running && !opened;
     assign fb400 = {fb400_odd, fb400_even};
     assign fb100 = {fb100_odd, fb100_even};
 
     // bias rotates on the falling edge inside slot 0
     // Once the count stops, bias holds over the first falling edge and returns
     // to phase 0 on the second, a whole clock or more after the sense gates
-    // opened, wherever en fell in the clock period.
+    // opened, wherever en fell in the clock period. parked rises a falling
+    // edge later, so the crossed sense closes 1.5 clocks after bias moved.
     always_ff @(negedge clk) begin
         stopped <= !running;
-        parked <= bias == 4'b0001;
+        parked <= !running && stopped && bias == 4'b0001;
         if (running)
             bias <= 4'b0001 << k[4:3];
         else if (stopped)

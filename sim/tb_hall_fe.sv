@@ -92,47 +92,66 @@ module tb_hall_fe;
         return count;
     endfunction
 
-    // clock count since the sequencer started
-    // After en rises the count starts at the first rising edge at which bias
-    // has been in phase 0 for a whole clock, which is the first one after a
-    // reset of three clocks or more.
+    // sequencer state as the bench sees it
+    // Bias is parked at a rising edge where it has held phase 0 since the
+    // falling edge before last and the count had stopped before that edge.
+    // From there the count runs in reset, and the sequencer starts at the
+    // rising edge where that count returns to 0 with en high.
     int         clocks = 0;
+    int         reset_count = -1;
     realtime    rise_time = 0.0;
     realtime    fall_time = 0.0;
+    realtime    fall_before = 0.0;
     realtime    en_time = 0.0;
     realtime    start_time = -1.0;
     realtime    stop_time = 0.0;
     bit         started = 1'b0;
     logic [3:0] bias_at_rise = 4'bxxxx;
     int         starts = 0;
+    int         quick_starts = 0;
     int         late_starts = 0;
     int         stops = 0;
+    int         waiting_drops = 0;
+    bit         first_parked = 1'b0;
+    bit         dropped_running = 1'b0;
 
     always @(posedge clk) begin
         rise_time = $realtime;
-        if (en && !started) begin
-            if (bias === 4'b0001 && bias_at_rise === 4'b0001) begin
+        if (started) begin
+            clocks++;
+        end else if (bias === 4'b0001 && bias_at_rise === 4'b0001 && stop_time < fall_before) begin
+            first_parked = reset_count < 0;
+            reset_count = (reset_count + 1) % 32;
+            if (reset_count == 0 && en) begin
                 started = 1'b1;
                 start_time = $realtime;
                 clocks = 0;
+                reset_count = -1;
                 starts++;
-                if ($realtime - en_time > PERIOD)
+                if (first_parked)
+                    quick_starts++;
+                else
                     late_starts++;
             end
+        end else begin
+            reset_count = -1;
         end
-        if (en && started)
-            clocks++;
         bias_at_rise = bias;
     end
 
-    always @(negedge clk)
+    always @(negedge clk) begin
+        fall_before = fall_time;
         fall_time = $realtime;
+    end
 
     always @(en) begin
         en_time = $realtime;
+        dropped_running = !en && started;
         if (!en && started) begin
             stop_time = $realtime;
             stops++;
+        end else if (!en && $realtime > 4.0 * PERIOD) begin
+            waiting_drops++;
         end
         if (!en)
             started = 1'b0;
@@ -157,11 +176,12 @@ module tb_hall_fe;
     // phase table, sampled a quarter clock after each edge
     int table_samples = 0;
     int reset_samples = 0;
+    int parked_samples = 0;
 
     task automatic check_running(bit high);
         int h = phase();
         int s = slot();
-        int bias_phase = (s == 0 && high) ? (h + 3) % 4 : h;
+        int bias_phase = (s == 0 && high && clocks != 0) ? (h + 3) % 4 : h;
         logic [1:0] feedback = (s != 0) ? 2'(1 << (h % 2)) : 2'b00;
         logic [3:0] expected_sense = (s != 0) ? 4'(1 << h) : 4'b0000;
         table_samples++;
@@ -198,22 +218,34 @@ module tb_hall_fe;
             expect_true(range_s === range, $sformatf("range_s %b not taken from range %b", range_s, range));
     endtask
 
-    // reset state: sense open, the shorts closed, phase-0 feedback of the
-    // range, no chopping
-    // The sense gates and shorts move when en falls, the phase-0 feedback
-    // selects at the next rising edge and bias at the second falling edge, so
-    // those two are checked from two clocks after the count stopped. The same
-    // state holds after en rises until the count starts.
+    // reset state
+    // Until bias is parked the sense gates are open, the shorts closed and
+    // the decode holds slot 0 of phase 0 from the first rising edge after en
+    // fell. Once it is parked, the crossed sense is closed and the choppers,
+    // feedback selects and shorts follow the count. Bias is back in phase 0
+    // two clocks after the count stopped.
     task automatic check_reset();
         reset_samples++;
-        expect_true(sense === 4'b0000 && shorted === 1'b1 && chop_out === 1'b0,
-                    $sformatf("sense %b shorted %b chop_out %b in reset", sense, shorted, chop_out));
-        expect_true(fb400[1] === 1'b0 && fb100[1] === 1'b0,
-                    $sformatf("crossed feedback fb400 %b fb100 %b in reset", fb400, fb100));
-        if ($realtime - stop_time > 2.0 * PERIOD) begin
+        if ($realtime - stop_time > 2.0 * PERIOD)
             expect_true(bias === 4'b0001, $sformatf("bias %b in reset", bias));
-            expect_true(fb400 === {1'b0, !range_s} && fb100 === {1'b0, range_s},
-                        $sformatf("fb400 %b fb100 %b with range_s %b in reset", fb400, fb100, range_s));
+        if (reset_count < 0) begin
+            expect_true(sense === 4'b0000 && shorted === 1'b1,
+                        $sformatf("sense %b shorted %b before bias is parked", sense, shorted));
+            if (rise_time > stop_time)
+                expect_true(chop_out === 1'b0 && fb400 === 2'b00 && fb100 === 2'b00,
+                            $sformatf("chop_out %b fb400 %b fb100 %b before bias is parked", chop_out, fb400, fb100));
+        end else begin
+            int h = reset_count / 8;
+            logic [1:0] feedback = (reset_count % 8 != 0) ? 2'(1 << (h % 2)) : 2'b00;
+            parked_samples++;
+            expect_true(sense === 4'b0101 && bias === 4'b0001,
+                        $sformatf("sense %b bias %b with bias parked", sense, bias));
+            expect_true(chop_out === 1'(h % 2), $sformatf("chop_out %b at reset count %0d", chop_out, reset_count));
+            expect_true(shorted === (reset_count % 8 == 0),
+                        $sformatf("shorted %b at reset count %0d", shorted, reset_count));
+            expect_true(fb400 === (range_s ? 2'b00 : feedback) && fb100 === (range_s ? feedback : 2'b00),
+                        $sformatf("fb400 %b fb100 %b with range_s %b at reset count %0d",
+                                  fb400, fb100, range_s, reset_count));
         end
     endtask
 
@@ -233,7 +265,8 @@ module tb_hall_fe;
     // While the count runs, bias rotates half a clock after the sense gates
     // open and half a clock before the next one closes. Its return to phase 0
     // in reset must come a whole clock after the sense gates opened and after
-    // en fell, and a whole clock before any sense gate closes again.
+    // en fell, and the crossed sense may close only a whole clock after any
+    // bias change.
     realtime sense_off_time = 0.0;
     realtime bias_time = 0.0;
     bit      bias_rotated = 1'b0;
@@ -245,9 +278,9 @@ module tb_hall_fe;
         return en && started && $realtime != en_time;
     endfunction
 
-    always @(bias) begin
-        bias_time = $realtime;
-        bias_rotated = running();
+    // The crossed sense is unknown until bias first parks, four clocks after
+    // time zero, so the checks start there.
+    task automatic check_bias();
         expect_true(gates_on(bias) == 1, $sformatf("bias %b not one-hot", bias));
         expect_true(sense === 4'b0000, $sformatf("bias changes to %b with sense %b on", bias, sense));
         expect_true(shorted === 1'b1, "bias changes outside the short");
@@ -265,6 +298,13 @@ module tb_hall_fe;
             expect_true($realtime - stop_time >= PERIOD - TOLERANCE_NS,
                         $sformatf("bias returns %.3f ns after en fell", $realtime - stop_time));
         end
+    endtask
+
+    always @(bias) begin
+        bias_time = $realtime;
+        bias_rotated = running();
+        if ($realtime > 4.0 * PERIOD)
+            check_bias();
     end
 
     // no sense gate on while bias differs from its value one clock earlier,
@@ -284,21 +324,34 @@ module tb_hall_fe;
         end
     end
 
-    // entry to reset: the sense gates open and the shorts close when en
-    // falls, and bias stays where it was
+    // entry to reset: the sense gates of the running count open and the
+    // shorts close when en falls, and bias, the choppers and the feedback
+    // selects stay as they were until the next clock edge. A fall while the
+    // sequencer waits in reset changes nothing.
     int entries = 0;
 
     always @(negedge en) begin
         logic [3:0] bias_before;
+        logic [3:0] sense_before;
+        logic       shorted_before;
+        logic [4:0] choppers_before;
         bias_before = bias;
+        sense_before = sense;
+        shorted_before = shorted;
+        choppers_before = {chop_out, fb400, fb100};
         #(TOLERANCE_NS);
         if ($realtime > 4.0 * PERIOD) begin
             entries++;
-            expect_true(sense === 4'b0000 && shorted === 1'b1 && chop_out === 1'b0,
-                        $sformatf("sense %b shorted %b chop_out %b as en falls", sense, shorted, chop_out));
-            expect_true(fb400[1] === 1'b0 && fb100[1] === 1'b0,
-                        $sformatf("crossed feedback fb400 %b fb100 %b as en falls", fb400, fb100));
+            if (dropped_running)
+                expect_true(sense === 4'b0000 && shorted === 1'b1,
+                            $sformatf("sense %b shorted %b as en falls", sense, shorted));
+            else
+                expect_true(sense === sense_before && shorted === shorted_before,
+                            $sformatf("sense %b shorted %b move to %b %b as en falls in reset",
+                                      sense_before, shorted_before, sense, shorted));
             expect_true(bias === bias_before, $sformatf("bias moves from %b to %b as en falls", bias_before, bias));
+            expect_true({chop_out, fb400, fb100} === choppers_before,
+                        $sformatf("choppers move from %b to %b as en falls", choppers_before, {chop_out, fb400, fb100}));
         end
     end
 
@@ -306,50 +359,68 @@ module tb_hall_fe;
     // once all three have settled
     always @(sense or fb400 or fb100 or shorted) begin
         #0;
+        expect_true(gates_on({fb400, fb100}) <= 1, $sformatf("fb400 %b fb100 %b have two gates on", fb400, fb100));
         if (running()) begin
             expect_true(gates_on(sense) <= 1, $sformatf("sense %b has two gates on", sense));
-            expect_true(gates_on({fb400, fb100}) <= 1,
-                        $sformatf("fb400 %b fb100 %b have two gates on", fb400, fb100));
             expect_true(!(shorted && (sense != 4'b0000 || {fb400, fb100} != 4'b0000)),
                         "a gate is on during the short");
+        end else if ($realtime > 4.0 * PERIOD) begin
+            expect_true((sense === 4'b0000 && shorted === 1'b1)
+                        || (sense === 4'b0101 && shorted === ({fb400, fb100} === 4'b0000)),
+                        $sformatf("sense %b shorted %b fb400 %b fb100 %b in reset", sense, shorted, fb400, fb100));
         end
     end
 
-    // A start after a reset shorter than a clock can close the same sense
-    // gate again sooner, with bias unchanged, so the gap is not checked there.
+    // sense gates open for a clock before any closes, and never within half
+    // a clock of a rotation or a whole clock of a return of bias
     logic [3:0] sense_before = 4'bxxxx;
+    int         crossed_closes = 0;
 
     always @(sense) begin
         if (sense === 4'b0000 && sense_before !== 4'b0000) begin
             sense_off_time = $realtime;
         end else if (sense !== 4'b0000 && sense_before === 4'b0000) begin
             sense_turn_ons++;
-            if ($realtime != start_time)
-                expect_true($realtime - sense_off_time >= PERIOD - TOLERANCE_NS,
-                            $sformatf("sense off for %.3f ns only", $realtime - sense_off_time));
-            expect_true($realtime - bias_time >= PERIOD / 2 - TOLERANCE_NS,
-                        $sformatf("sense on %.3f ns after the bias changed", $realtime - bias_time));
-        end else if (running()) begin
+            expect_true($realtime - sense_off_time >= PERIOD - TOLERANCE_NS,
+                        $sformatf("sense off for %.3f ns only", $realtime - sense_off_time));
+            expect_true($realtime - bias_time >= (bias_rotated ? PERIOD / 2 : PERIOD) - TOLERANCE_NS,
+                        $sformatf("sense %b on %.3f ns after the bias changed", sense, $realtime - bias_time));
+            if (sense === 4'b0101) begin
+                crossed_closes++;
+                expect_true(bias === 4'b0001 && !running(), $sformatf("crossed sense on with bias %b", bias));
+            end
+        end else if ($realtime > 4.0 * PERIOD) begin
             fail($sformatf("sense moves from %b to %b with no gap", sense_before, sense));
         end
         sense_before = sense;
     end
 
-    // chop_out and range_s move only at the rising edge that starts slot 0
+    // chop_out and range_s move only at a rising edge that starts slot 0 of
+    // the count, or of the decode held until bias is parked
+    function automatic bit count_at(int period_slots);
+        if (running())
+            return clocks % period_slots == 0;
+        return reset_count <= 0 || reset_count % period_slots == 0;
+    endfunction
+
+    int reset_chops = 0;
+
     always @(chop_out) begin
         #0;
-        if (running()) begin
-            expect_true($realtime == rise_time && slot() == 0 && shorted === 1'b1,
+        if ($realtime > 4.0 * PERIOD) begin
+            if (!running())
+                reset_chops++;
+            expect_true($realtime == rise_time && count_at(8) && shorted === 1'b1,
                         "chop_out changes outside the start of slot 0");
         end
     end
 
     always @(range_s) begin
         #0;
-        if (running()) begin
+        if ($realtime > 4.0 * PERIOD) begin
             range_s_changes++;
-            expect_true($realtime == rise_time && clocks % 32 == 0 && shorted === 1'b1,
-                        $sformatf("range_s changes at clock %0d", clocks % 32));
+            expect_true($realtime == rise_time && count_at(32) && shorted === 1'b1,
+                        $sformatf("range_s changes at clock %0d", running() ? clocks % 32 : reset_count));
         end
     end
 
@@ -464,9 +535,8 @@ module tb_hall_fe;
         verbose = $test$plusargs("verbose");
         read_loop_parameters();
         if (verbose)
-            $display("loop time constant %.3f us at gain 400, %.3f us at gain 100, %.3f and %.3f us in reset",
-                     loop_tau_ns(1'b0) / 1000.0, loop_tau_ns(1'b1) / 1000.0,
-                     reset_tau_ns(1'b0) / 1000.0, reset_tau_ns(1'b1) / 1000.0);
+            $display("loop time constant %.3f us at gain 400, %.3f us at gain 100",
+                     loop_tau_ns(1'b0) / 1000.0, loop_tau_ns(1'b1) / 1000.0);
         field_mt = 12.0;
 
         #(random_ns(40.0, 80.0)) en = 1'b1;
@@ -474,26 +544,32 @@ module tb_hall_fe;
         drop_enable(40);
 
         // long reset, with the field moved and range changed inside it
+        // range_s follows at the next start of phase 0, up to a spinning
+        // period later.
         #(random_ns(100.0, 300.0)) en = 1'b0;
         #(random_ns(5.0, 60.0)) range = !range;
         field_mt = -12.0;
-        #(8.0 * reset_tau_ns(range));
+        #(8.0 * loop_tau_ns(range) + 32.0 * PERIOD);
         check_balance();
         #(random_ns(0.0, PERIOD)) en = 1'b1;
         toggle_range(12);
         #11000.0;
 
-        expect_true(table_samples > 2000 && reset_samples > 10 && bias_changes > 50
-                    && sense_turn_ons > 50 && range_s_changes > 8 && settle_checks > 6
-                    && entries > 30 && stops > 30 && reset_moves > 15 && late_starts > 3
-                    && delayed_checks > 30 && balance_checks == 1,
+        expect_true(table_samples > 2000 && reset_samples > 10 && parked_samples > 1000 && bias_changes > 50
+                    && sense_turn_ons > 50 && crossed_closes > 20 && range_s_changes > 8 && settle_checks > 6
+                    && entries > 30 && stops > 30 && waiting_drops > 5 && reset_moves > 15
+                    && quick_starts > 3 && late_starts > 3 && reset_chops > 50 && delayed_checks > 30
+                    && balance_checks == 1,
                     "too few events checked");
         if (verbose)
-            $display({"checks = %0d, table samples = %0d, reset samples = %0d, rotations = %0d, sense turn-ons = %0d, ",
-                      "range_s changes = %0d, settling checks = %0d, entries = %0d, stops = %0d, bias returns = %0d, ",
-                      "late starts = %0d, delayed-bias checks = %0d"},
-                     checks, table_samples, reset_samples, bias_changes, sense_turn_ons, range_s_changes, settle_checks,
-                     entries, stops, reset_moves, late_starts, delayed_checks);
+            $display({"checks = %0d, table samples = %0d, reset samples = %0d, parked samples = %0d, ",
+                      "rotations = %0d, sense turn-ons = %0d, crossed closes = %0d, range_s changes = %0d, ",
+                      "settling checks = %0d, entries = %0d, stops = %0d, drops while waiting = %0d, ",
+                      "bias returns = %0d, quick starts = %0d, late starts = %0d, chops in reset = %0d, ",
+                      "delayed-bias checks = %0d"},
+                     checks, table_samples, reset_samples, parked_samples, bias_changes, sense_turn_ons,
+                     crossed_closes, range_s_changes, settle_checks, entries, stops, waiting_drops, reset_moves,
+                     quick_starts, late_starts, reset_chops, delayed_checks);
         $display("failures = %0d", failures);
         $finish(0);
     end

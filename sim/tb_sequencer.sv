@@ -24,9 +24,12 @@ module tb_sequencer;
     bit         running = 1'b0;
     bit         stopped = 1'b0;
     bit         parked = 1'b0;
-    logic [3:0] expected_bias = 4'b0001;
+    bit         crossed = 1'b0;
+    // bias is unknown until the second falling edge, so parked starts a
+    // falling edge after that
+    logic [3:0] expected_bias = 4'b0000;
     logic [3:0] expected_sense = 4'b0000;
-    logic [1:0] expected_fb400 = 2'b01;
+    logic [1:0] expected_fb400 = 2'b00;
     logic [1:0] expected_fb100 = 2'b00;
     logic       expected_shorted = 1'b1;
     logic       expected_chop = 1'b0;
@@ -34,46 +37,51 @@ module tb_sequencer;
     logic       range_first = 1'b0;
     logic       range_second = 1'b0;
 
+    // choppers, feedback selects and shorts follow the count in reset as well
     task automatic decode_rising();
         int phase = count / 8;
         int slot = count % 8;
         logic [1:0] select = (slot != 0) ? 2'(1 << (phase % 2)) : 2'b00;
 
-        expected_sense = (slot != 0) ? 4'(1 << phase) : 4'b0000;
-        expected_shorted = (slot == 0);
+        if (count == 0)
+            expected_range = range_second;
         expected_chop = (phase % 2) == 1;
         expected_fb400 = expected_range ? 2'b00 : select;
         expected_fb100 = expected_range ? select : 2'b00;
-    endtask
-
-    // count held at zero: sense open, shorts closed, phase-0 feedback by range
-    task automatic decode_held();
-        expected_range = range_second;
-        expected_sense = 4'b0000;
-        expected_shorted = 1'b1;
-        expected_chop = 1'b0;
-        expected_fb400 = {expected_fb400[1], !expected_range};
-        expected_fb100 = {expected_fb100[1], expected_range};
-    endtask
-
-    // the count starts at the first rising edge after bias has held phase 0
-    // over a whole falling-edge interval
-    always @(posedge clk) begin
-        if (en && (running || parked)) begin
-            running = 1'b1;
-            count = (count + 1) % 32;
-            if (count == 0)
-                expected_range = range_second;
-            decode_rising();
+        if (running) begin
+            expected_sense = (slot != 0) ? 4'(1 << phase) : 4'b0000;
+            expected_shorted = (slot == 0);
         end else begin
-            decode_held();
+            expected_sense = crossed ? 4'b0101 : 4'b0000;
+            expected_shorted = !crossed || slot == 0;
         end
+    endtask
+
+    // In reset the count waits one step ahead of phase 0 until bias has held
+    // phase 0 over a whole falling-edge interval, and then runs with the
+    // crossed sense closed. It leaves reset where the count returns to 0
+    // with en high. Until the crossed sense closes, the shorts stay closed.
+    always @(posedge clk) begin
+        if (running) begin
+            count = (count + 1) % 32;
+        end else if (parked) begin
+            count = (count + 1) % 32;
+            if (en && count == 0)
+                running = 1'b1;
+            crossed = !running;
+        end else begin
+            count = 0;
+            crossed = 1'b0;
+        end
+        decode_rising();
+        if (!running && !parked)
+            count = 31;
         range_second = range_first;
         range_first = range;
     end
 
     always @(negedge clk) begin
-        parked = expected_bias == 4'b0001;
+        parked = !running && stopped && expected_bias == 4'b0001;
         if (running)
             expected_bias = 4'(1 << (count / 8));
         else if (stopped)
@@ -81,16 +89,14 @@ module tb_sequencer;
         stopped = !running;
     end
 
-    // en opens the sense gates and closes the shorts at once, and bias stays
-    // where it was
+    // en opens the running sense gates and closes the shorts at once, and
+    // bias, the choppers and the reset's own sense and shorts stay as they were
     always @(negedge en) begin
-        count = 0;
         running = 1'b0;
-        expected_sense = 4'b0000;
-        expected_shorted = 1'b1;
-        expected_chop = 1'b0;
-        expected_fb400[1] = 1'b0;
-        expected_fb100[1] = 1'b0;
+        if (!crossed) begin
+            expected_sense = 4'b0000;
+            expected_shorted = 1'b1;
+        end
     end
 
     // comparison
@@ -147,6 +153,14 @@ module tb_sequencer;
         #60.0 range = 1'b0;
         #45.2 en = 1'b1;
         #510.0 range = 1'b1;
+        #2000.0;
+
+        // drop shorter than a clock, then a reset of two spinning periods
+        // with en rising mid-count
+        #3.3 en = 1'b0;
+        #5.0 en = 1'b1;
+        #1200.0 en = 1'b0;
+        #1013.9 en = 1'b1;
         #2000.0;
 
         if (checks < 3 * 2 * 32 || range_changes < 4)

@@ -86,8 +86,9 @@ def reference(waves):
     falling = crossings(time, waves["clk"], False)
     edges = sorted([(t, True) for t in rising] + [(t, False) for t in falling])
 
-    k = 0
-    running = stopped = parked = False
+    k = 31
+    running = stopped = parked = crossed = False
+    bias = None
     sync = [None, None]
     state = dict.fromkeys(OUTPUTS)
     expected = []
@@ -95,26 +96,20 @@ def reference(waves):
         enabled = level(waves, "en", when)
         if not enabled:
             running = False
-            k = 0
         if is_rising:
+            # the count runs once bias is parked, and waits just ahead of 0 until then
+            counting = running or parked
+            k_next = (k + 1) % 32 if counting else 0
+            leaving = enabled and parked and not running and k_next == 0
             old_sync = sync[1]
             sync = [bool(level(waves, "range", when)), sync[0]]
-            if enabled and (running or parked):
-                running = True
-                k = (k + 1) % 32
-                if k == 0:
-                    state["range_s"] = old_sync
-                phase, slot = k // 8, k % 8
-                selected = [slot != 0 and c == phase % 2 for c in range(2)]
-            else:
-                # count held at zero: sense open, shorts closed, phase-0 feedback kept
+            if k_next == 0:
                 state["range_s"] = old_sync
-                phase, slot = 0, 0
-                selected = [True, state["fb400_1"] or state["fb100_1"] or False]
-                if not enabled:
-                    selected[1] = False
+            phase, slot = k_next // 8, k_next % 8
+            selected = [slot != 0 and c == phase % 2 for c in range(2)]
+            crossed = parked and not running and not leaving
             for h in range(4):
-                state[f"sense{h}"] = slot != 0 and h == phase
+                state[f"sense{h}"] = (running and slot != 0 and h == phase) or (crossed and h % 2 == 0)
             for c in range(2):
                 if state["range_s"] is None:
                     state[f"fb400_{c}"] = state[f"fb100_{c}"] = None
@@ -123,18 +118,31 @@ def reference(waves):
                     state[f"fb100_{c}"] = selected[c] and state["range_s"]
             state["shorted"] = slot == 0
             state["chop"] = phase % 2 == 1
+            running = running or leaving
+            k = k_next if counting else 31
         else:
-            # bias holds one falling edge after the count stops, then returns to phase 0
-            parked = state["bias0"] is True and not any(state[f"bias{h}"] for h in range(1, 4))
+            # bias holds one falling edge after the count stops, then returns to
+            # phase 0, and is parked a falling edge after that
+            parked = not running and stopped and bias == 0
             if running:
-                for h in range(4):
-                    state[f"bias{h}"] = h == k // 8
+                bias = k // 8
             elif stopped:
-                for h in range(4):
-                    state[f"bias{h}"] = h == 0
+                bias = 0
             stopped = not running
+            for h in range(4):
+                state[f"bias{h}"] = None if bias is None else h == bias
         expected.append((when, is_rising, dict(state)))
     return expected
+
+
+def release_time(waves):
+    """Where the crossed sense of reset opens, at the start of the first phase 0."""
+    time = waves["time"]
+    enable = crossings(time, waves["en"], True)[0]
+    opens = crossings(time, waves["sense2"], False)
+    opens = opens[opens > enable]
+    assert opens.size, "the crossed sense never opens after en rises"
+    return opens[0]
 
 
 def transitions(waves, name):
@@ -171,17 +179,17 @@ def test_outputs_change_just_after_their_edge(waves):
 
 def test_sense_phase_order_and_non_overlap(waves):
     time = waves["time"]
-    enable = crossings(time, waves["en"], True)[0]
+    release = release_time(waves)
     rises = sorted((t, h) for h in range(4)
-                   for t in crossings(time, waves[f"sense{h}"], True))
+                   for t in crossings(time, waves[f"sense{h}"], True) if t > release)
     falls = sorted((t, h) for h in range(4)
-                   for t in crossings(time, waves[f"sense{h}"], False))
+                   for t in crossings(time, waves[f"sense{h}"], False) if t > release)
     assert len(rises) >= 7 and len(falls) >= 7
 
     order = [h for _, h in rises]
     assert all(b == (a + 1) % 4 for a, b in zip(order, order[1:])), order
     assert rises[0][1] == 0 and falls[0][1] == 0
-    assert enable < rises[0][0] < enable + PERIOD + DELAY_MAX
+    assert abs(rises[0][0] - release - PERIOD) < 0.1e-9
 
     # every fall is followed one clock later by the next phase's rise
     for (fall, h), (rise, g) in zip(falls, rises[1:]):
@@ -190,35 +198,39 @@ def test_sense_phase_order_and_non_overlap(waves):
 
     # never two sense gates at once, and 7 clocks on per phase
     sense = sum((waves[f"sense{h}"] > HALF).astype(int) for h in range(4))
-    assert sense.max() == 1
+    assert sense[time > release + DELAY_MAX].max() == 1
     for rise, h in rises:
         fall = [t for t, g in falls if g == h and t > rise]
         if fall:
             assert abs(fall[0] - rise - 7 * PERIOD) < 0.1e-9
-    assert enable < falls[0][0]
 
 
 def test_shorted_fills_the_gap(waves):
     time = waves["time"]
+    release = release_time(waves)
     short_rises = crossings(time, waves["shorted"], True)
     short_falls = crossings(time, waves["shorted"], False)
+    short_rises = short_rises[short_rises > release - DELAY_MAX]
+    short_falls = short_falls[short_falls > release]
     sense_falls = np.sort(np.concatenate(
-        [crossings(time, waves[f"sense{h}"], False) for h in range(4)]))
+        [crossings(time, waves[f"sense{h}"], False) for h in (1, 3)]
+        + [crossings(time, waves[f"sense{h}"], False)[1:] for h in (0, 2)]))
+    sense_falls = np.concatenate([[release], sense_falls])
     sense_rises = np.sort(np.concatenate(
         [crossings(time, waves[f"sense{h}"], True) for h in range(4)]))
+    sense_rises = sense_rises[sense_rises > release]
     assert len(short_rises) == len(sense_falls) >= 7
     assert np.allclose(short_rises, sense_falls, atol=20e-12)
     assert len(short_falls) == len(sense_rises)
     assert np.allclose(short_falls, sense_rises, atol=20e-12)
-    assert level(waves, "shorted", 90e-9) == 1
 
 
 def test_bias_rotates_without_gap_or_overlap(waves):
     time = waves["time"]
     # bias0 leaves the bridge's unknown level at the second falling edge of reset
-    enable = crossings(time, waves["en"], True)[0]
+    release = release_time(waves)
     rises = sorted((t, h) for h in range(4)
-                   for t in crossings(time, waves[f"bias{h}"], True) if t > enable)
+                   for t in crossings(time, waves[f"bias{h}"], True) if t > release)
     falls = sorted((t, h) for h in range(4)
                    for t in crossings(time, waves[f"bias{h}"], False))
     assert len(rises) == len(falls) >= 7
@@ -233,19 +245,23 @@ def test_bias_rotates_without_gap_or_overlap(waves):
         assert abs(fall - sense_falls[sense_falls < fall][-1] - PERIOD / 2) < 0.1e-9
 
     clock = crossings(time, waves["clk"], None)
-    samples = clock[(clock > enable) & (clock < time[-1] - PERIOD / 4)] + PERIOD / 4
+    samples = clock[(clock > 40e-9) & (clock < time[-1] - PERIOD / 4)] + PERIOD / 4
     count = sum(level(waves, f"bias{h}", samples).astype(int) for h in range(4))
     assert np.all(count == 1)
 
 
-def test_chop_toggles_at_slot_zero(waves):
+def test_chop_toggles_every_phase(waves):
     time = waves["time"]
+    release = release_time(waves)
     toggles = transitions(waves, "chop")
-    short_rises = crossings(time, waves["shorted"], True)
-    assert len(toggles) == len(short_rises) >= 7
-    assert np.allclose(toggles, short_rises, atol=20e-12)
+    assert np.allclose(np.diff(toggles), 8 * PERIOD, atol=20e-12)
 
-    # chop_out is low in the phases of bias0 and bias2
+    # at the start of slot 0, low in the phases of bias0 and bias2
+    short_rises = crossings(time, waves["shorted"], True)
+    short_rises = short_rises[short_rises > release - DELAY_MAX]
+    running = toggles[toggles > release - DELAY_MAX]
+    assert len(running) == len(short_rises) >= 7
+    assert np.allclose(running, short_rises, atol=20e-12)
     samples = short_rises + 3 * PERIOD
     chop = level(waves, "chop", samples)
     odd = level(waves, "bias1", samples) | level(waves, "bias3", samples)
@@ -267,7 +283,26 @@ def test_range_s_changes_only_at_count_zero(waves):
 
 
 def test_balanced_reset(waves):
-    samples = np.arange(40e-9, 95e-9, PERIOD / 4)
-    for name in OUTPUTS:
-        wanted = name in ("bias0", "fb400_0", "shorted")
-        assert np.all(level(waves, name, samples) == wanted), name
+    """Crossed sense and bias phase 0 held, choppers, feedback selects and shorts running."""
+    time = waves["time"]
+    release = release_time(waves)
+    closes = crossings(time, waves["sense0"], True)
+    assert closes.size and closes[0] < 80e-9
+    samples = np.arange(closes[0] + PERIOD / 4, release, PERIOD / 4)
+    assert len(samples) > 30 * 4
+    for name in ("bias0", "sense0", "sense2"):
+        assert np.all(level(waves, name, samples)), name
+    for name in ("bias1", "bias2", "bias3", "sense1", "sense3", "fb100_0", "fb100_1", "range_s"):
+        assert not np.any(level(waves, name, samples)), name
+
+    # one feedback select closed, straight with chop low and crossed with chop
+    # high, and both open with the shorts closed for the first clock after
+    # each chop edge
+    chop = level(waves, "chop", samples)
+    straight = level(waves, "fb400_0", samples)
+    crossed = level(waves, "fb400_1", samples)
+    assert not np.any(straight & crossed)
+    assert np.all(straight <= ~chop) and np.all(crossed <= chop)
+    opened = ~straight & ~crossed
+    assert np.array_equal(opened, level(waves, "shorted", samples))
+    assert abs(opened.mean() - 1 / 8) < 0.02
