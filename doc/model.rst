@@ -26,7 +26,7 @@ Ports
      - feedback chopper: bit 0 straight, bit 1 crossed, on the gain-400 or gain-100 taps
    * - shorted
      - logic, input
-     - short of both GM inputs, in slot 0 and in reset
+     - slot-0 short of both GM inputs
    * - chop_out
      - logic, input
      - current chopper of the folded cascode
@@ -56,20 +56,20 @@ the positive sense terminal follows the bias terminal in ring order. The arm
 imbalance gives the same offset in every phase while the Hall voltage changes
 sign with the phase, so the chopper leaves the offset as ripple.
 
-Inputs. While ``shorted`` is high in slot 0, GM1's input vs and GM2's input
-vf are zero, because the shorting switches sit at the gates. Otherwise vs
-moves toward the sense voltage with the lag of the sense path, and vf toward
-the selected taps (vd / string_g400 or vd / string_g100, with the sign of the
-feedback chopper) with the lag of the feedback path in that range.
+Inputs. GM1's input vs and GM2's input vf are zero while ``shorted`` is high,
+because the shorting switches sit at the gates. Otherwise vs moves toward the
+sense voltage with the lag of the sense path, and vf toward the selected taps
+(vd / string_g400 or vd / string_g100, with the sign of the feedback chopper)
+with the lag of the feedback path in that range.
 
-Reset. With en low the sequencer opens every sense switch, closes the shorts
-and keeps the phase-0 feedback select of the range closed. vs is then zero,
-and the short divides the taps' voltage at GM2's input, so vf moves toward
-reset_share_g400 or reset_share_g100 times the selected taps. The loop stays
-closed with its gain reduced by that share, and the output settles to the
-balanced state (vd = 0 with the core offset at zero) with a time constant
-longer by the inverse of the share. residual_offset_v, which comes from the
-switching, is left out in reset.
+Reset. With en low the sequencer closes the sense gates of phases 0 and 2
+together (``sense`` 4'b0101) with bias in phase 0, and keeps the choppers, the
+feedback selects and the slot-0 shorts running on its count. Both of GM1's
+gates then reach the same two plate terminals, so vs moves toward zero, and the
+loop stays closed with its full gain. The chopped core offset leaves as ripple
+and the output settles to the balanced state (vd = 0 on average) with the
+loop's own time constant. residual_offset_v is measured on the running
+sequence and is left out while the crossed sense gates are closed.
 
 First stage. The current chopper multiplies the summed transconductor
 currents by +1 (chop_out low) or -1. Referred to GM1's input, the integrator
@@ -136,10 +136,6 @@ Parameters
      - second pole that gives the gain-100 loop its phase margin
      - Hz
      - gain-100 loop broken at GM2's inputs
-   * - reset_share_g400, reset_share_g100
-     - loop gain in reset over the loop gain in phase 0, at 10 kHz
-     - V/V
-     - both loops broken at GM2's inputs, in reset and in phase 0
    * - core_offset_v
      - chopped offset of the core at GM1's input
      - V
@@ -167,12 +163,7 @@ ranges, and the closed core in static phase 0 at the four fields of the
 transistor runs (+/-12.5 mT at gain 400, +/-50 mT at gain 100). Each static
 field carries the field that cancels the plate offset in phase 0, so that the
 static output sits where the chopped output will settle. Its operating point
-also gives the initial state of the transistor runs. A second run
-(``bench/model_reset.spice``) breaks the loop at GM2's inputs in reset in both
-ranges. It is kept apart because GM1's gates have no DC path in reset, which
-spoils the small-signal solution of the other loops when they share a run.
-Its operating point gives the transistors' output in reset (``reset_vd_g400``,
-``reset_vc_g400``).
+also gives the initial state of the transistor runs.
 
 The transistor gain comes from four runs of ``hall_fe`` with its co-simulated
 sequencer (``bench/model_gain.spice``), one for each field and range. Each
@@ -197,10 +188,3 @@ The model has no noise, no mismatch and no nonlinearity other than clipping.
 The string's own lag and the other poles of the loop are lumped into the
 output pole. The residual offset is taken from the transistor runs without
 mismatch, so it is the systematic part only.
-
-In reset the model always settles to the balanced output. The transistors do
-so from a running channel, with a time constant of 4.3 us at gain 400 and tt
-(the function bench with en dropped after 8 us) against the model's 4.2 us.
-A channel that enters reset with both outputs at the supply, as the benches
-do from their operating point with every switch open, stays there until en
-rises.

@@ -34,8 +34,6 @@ module hall_fe_model (
     real open_gain;
     real gbw;
     real output_pole;
-    real reset_share_g400;
-    real reset_share_g100;
     real core_offset;
     real residual_offset;
     real vcm;
@@ -95,9 +93,17 @@ module hall_fe_model (
         return terminal[p] - terminal[n];
     endfunction
 
+    // sense gates of two opposite phases at once, as in reset
+    function automatic bit crossed();
+        return sense_held == 4'b0101 || sense_held == 4'b1010;
+    endfunction
+
     // GM1 input: the sense pair of the phase
+    // The crossed sense joins both inputs to the same two terminals.
     function automatic real sense_target();
         integer hb, hs;
+        if (crossed())
+            return 0.0;
         hb = phase_of(bias_held);
         hs = phase_of(sense_held);
         if (hb < 0 || hs < 0)
@@ -148,15 +154,9 @@ module hall_fe_model (
         // The slot-0 shorts are switches right at the pair's gates, far faster
         // than the plate or the string behind the sense and feedback switches,
         // so both inputs drop to zero at once and recover with their own lag.
-        // In reset a feedback select stays closed across GM2's short, which
-        // then only divides the taps' voltage, so the loop stays closed.
-        if (shorted_held && fb400_held == 2'b00 && fb100_held == 2'b00) begin
+        if (shorted_held) begin
             vs = 0.0;
             vf = 0.0;
-        end else if (shorted_held) begin
-            vs = 0.0;
-            target = (fb100_held != 2'b00 ? reset_share_g100 : reset_share_g400) * feedback_target();
-            vf = target + (vf - target) * $exp(-dt / (fb100_held != 2'b00 ? tau_g100 : tau_g400));
         end else begin
             target = sense_target();
             vs = target + (vs - target) * $exp(-dt / tau_sense);
@@ -165,11 +165,11 @@ module hall_fe_model (
         end
 
         // current-domain chopper and folded-cascode integrator
-        // The residual offset comes from the switching, so it is left out in
-        // reset, where nothing switches.
+        // The residual offset is measured on the running sequence, so it is
+        // left out in reset, where the sense gates do not switch.
         sign = chop_held ? -1.0 : 1.0;
         drive = sign * (vs + core_offset - gm2 / gm1 * vf);
-        if (!shorted_held || (fb400_held == 2'b00 && fb100_held == 2'b00))
+        if (!crossed())
             drive = drive + residual_offset;
         settled = open_gain * drive;
         integrator = settled + (integrator - settled) * $exp(-dt * 2.0 * PI * gbw / open_gain);
@@ -201,15 +201,12 @@ module hall_fe_model (
         open_gain = param("open_gain");
         gbw = param("gbw_hz");
         output_pole = param("output_pole_hz");
-        reset_share_g400 = param("reset_share_g400");
-        reset_share_g100 = param("reset_share_g100");
         core_offset = param("core_offset_v");
         residual_offset = param("residual_offset_v");
         vcm = param("vcm_v");
         vdd = param("vdd_v");
         if (tau_sense <= 0.0 || tau_g400 <= 0.0 || tau_g100 <= 0.0 || gm1 <= 0.0 || gm2 <= 0.0 || open_gain <= 0.0
-            || gbw <= 0.0 || output_pole <= 0.0 || string_g400 <= 0.0 || string_g100 <= 0.0
-            || reset_share_g400 <= 0.0 || reset_share_g100 <= 0.0)
+            || gbw <= 0.0 || output_pole <= 0.0 || string_g400 <= 0.0 || string_g100 <= 0.0)
             $fatal(1, "hall_fe_model: %s holds a time constant, gain or frequency that is not positive", params_file);
 
         vs = 0.0;

@@ -4,8 +4,6 @@ real   gm2_s;
 real   string_g400;
 real   string_g100;
 real   gbw_hz;
-real   reset_share_g400;
-real   reset_share_g100;
 
 `include "parameter_file.svh"
 
@@ -16,13 +14,6 @@ function automatic real loop_tau_ns(bit wide);
     return 1.0e9 * (gm1_s / gm2_s) * string_gain / (2.0 * 3.14159265358979 * gbw_hz * 7.0 / 8.0);
 endfunction
 
-// In reset the short divides GM2's input, which slows the loop by that share.
-function automatic real reset_tau_ns(bit wide);
-    real string_gain = wide ? string_g100 : string_g400;
-    real share = wide ? reset_share_g100 : reset_share_g400;
-    return 1.0e9 * (gm1_s / gm2_s) * string_gain / (2.0 * 3.14159265358979 * gbw_hz * share);
-endfunction
-
 function automatic void read_loop_parameters();
     if (!$value$plusargs("model_params=%s", params_file))
         $fatal(1, "+model_params=FILE is missing");
@@ -31,6 +22,4 @@ function automatic void read_loop_parameters();
     string_g400 = parameter_from_file(params_file, "string_g400");
     string_g100 = parameter_from_file(params_file, "string_g100");
     gbw_hz = parameter_from_file(params_file, "gbw_hz");
-    reset_share_g400 = parameter_from_file(params_file, "reset_share_g400");
-    reset_share_g100 = parameter_from_file(params_file, "reset_share_g100");
 endfunction

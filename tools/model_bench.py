@@ -42,10 +42,6 @@ MODEL_AVERAGE_US = 2.0
 # frequency of the lag measurements: first order there, with phase to spare
 LAG_HZ = 1e6
 
-# frequency at which the reset loop is compared with phase 0, where both
-# loops integrate
-RESET_HZ = 1e4
-
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NODE_NAME = re.compile(r"^[a-z0-9_.]+$")
 
@@ -211,18 +207,6 @@ def block_parameters(folder, plate):
     params["output_pole_hz"] = unity / math.tan(extra)
     params["pm_g100_deg"] = 180 + math.degrees(phase)
 
-    # reset: the short and the phase-0 feedback select are closed together
-    reset_text = run_ngspice(folder, folder / "model_reset.spice")
-    params["reset_vd_g400"] = echoed(reset_text, "reset_vd_g400")
-    params["reset_vc_g400"] = echoed(reset_text, "reset_vc_g400")
-    resets = ac_table(folder / "model_reset_ac.txt")
-    for nominal, loop in ((400, loop400), (100, loop100)):
-        reset = np.interp(RESET_HZ, resets["frequency"], np.abs(complex_column(resets, f"reset_g{nominal}")))
-        share = float(reset / np.interp(RESET_HZ, frequency, np.abs(loop)))
-        if not 0 < share < 1:
-            raise BenchError(f"reset loop at gain {nominal} is {share:g} of the phase-0 loop")
-        params[f"reset_share_g{nominal}"] = share
-
     # input windows: GM1 from the plate, GM2 from the taps through chop_fb
     # The string's own lag, from the string alone, is continuous and stays in
     # the loop's second pole, so it is taken off GM2's lag.
@@ -341,7 +325,6 @@ def main(argv=None):
         (blocks / "model_case.spice").write_text(
             f".param field_cancel_mt={cancel:.9g} field_g400_mt={FIELDS[400]:g} field_g100_mt={FIELDS[100]:g}\n")
         shutil.copy(ROOT / "bench" / "model_blocks.spice", blocks)
-        shutil.copy(ROOT / "bench" / "model_reset.spice", blocks)
         measured, nodes = block_parameters(blocks, plate)
 
         # transistor gain, chopped, one process for each field and range
@@ -371,8 +354,7 @@ def main(argv=None):
         params = dict(plate)
         params["plate_current_a"] = measured["plate_current_a"]
         for name in ("sense_tau_s", "feedback_g400_tau_s", "feedback_g100_tau_s", "gm1_s", "gm2_s", "string_g400", "string_g100",
-                     "open_gain", "gbw_hz", "output_pole_hz", "reset_share_g400", "reset_share_g100", "core_offset_v",
-                     "vcm_v"):
+                     "open_gain", "gbw_hz", "output_pole_hz", "core_offset_v", "vcm_v"):
             params[name] = measured[name]
         params["residual_offset_v"] = residual
         params["vdd_v"] = vdd
@@ -398,7 +380,7 @@ def main(argv=None):
         return 1
 
     figures = dict(params)
-    for name in ("string_tau_s", "pm_g100_deg", "static_g400", "static_g100", "reset_vd_g400", "reset_vc_g400"):
+    for name in ("string_tau_s", "pm_g100_deg", "static_g400", "static_g100"):
         figures[name] = measured[name]
     for nominal in (400, 100):
         figures[f"transistor_g{nominal}"] = transistor[nominal]
