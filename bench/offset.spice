@@ -16,25 +16,38 @@ riref reference iref 5meg
 * clock, enable and range
 * The co-simulated sequencer starts once per ngspice process, with no reset and
 * no second instance, so both ranges share one run and range rises at
-* range_at. Each range ends with 8 whole chopping periods (2 us) that the
+* range_at. Each range ends with 4 whole chopping periods (1 us) that the
 * measurement averages.
-.param range_at=10u
+* The sequencer's count starts at 52 ns, so the channel leaves reset at
+* 0.552 us, chopping periods end at 0.052 us plus multiples of 0.25 us, and
+* range_s loads at 0.052 us plus multiples of 0.5 us. The gain-400 window
+* (8.302 to 9.302 us) starts 7.75 us after the release, 5 loop time
+* constants at ss_hot (105.5 kHz), and range rises 32 ns before range_s loads
+* at 9.552 us, 1.5 us ahead of the gain-100 window.
+.param enable_at=0.2u
+.param range_at=9.52u
+.param stop_at=12.06u
 vclock clock_source 0 pulse(0 {vdd} 5n 0.2n 0.2n 7.6125n 15.625n)
 rclock clock_source clk 50
-venable enable_source 0 pwl(0 0 0.2u 0 0.201u {vdd})
+venable enable_source 0 pwl(0 0 {enable_at} 0 {enable_at+1n} {vdd})
 renable enable_source en 1k
 vrange range_source 0 pwl(0 0 {range_at} 0 {range_at+1n} {vdd})
 rrange range_source range 1k
 
 * field in mT
-vfield bfield 0 pwl(0 0 {range_at+4.5u} 0)
+vfield bfield 0 pwl(0 0 {stop_at} 0)
 
 xdut vdd 0 clk en range iref pa pb pc pd outp outn hall_fe
 xplate pa pb pc pd bfield hall_plate
 cloadp outp 0 10p
 cloadn outn 0 10p
 
-.tran 1n {range_at+4.5u}
+* Both outputs start equal, as from a precharged ADC load. From the operating
+* point with every switch open they can start 1.2 V apart at ss_cold with
+* mismatch, and the common-mode start then holds that for 10 us.
+.ic v(outp)=0.8 v(outn)=0.8
+
+.tran 1n {stop_at}
 
 .control
 set num_threads=1
