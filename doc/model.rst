@@ -62,6 +62,15 @@ sense voltage with the lag of the sense path, and vf toward the selected taps
 (vd / string_g400 or vd / string_g100, with the sign of the feedback chopper)
 with the lag of the feedback path in that range.
 
+Reset. With en low the sequencer closes the sense gates of phases 0 and 2
+together (``sense`` 4'b0101) with bias in phase 0, and keeps the choppers, the
+feedback selects and the slot-0 shorts running on its count. Both of GM1's
+gates then reach the same two plate terminals, so vs moves toward zero, and the
+loop stays closed with its full gain. The chopped core offset leaves as ripple
+and the output settles to the balanced state (vd = 0 on average) with the
+loop's own time constant. residual_offset_v is measured on the running
+sequence and is left out while the crossed sense gates are closed.
+
 First stage. The current chopper multiplies the summed transconductor
 currents by +1 (chop_out low) or -1. Referred to GM1's input, the integrator
 is driven by

@@ -93,9 +93,17 @@ module hall_fe_model (
         return terminal[p] - terminal[n];
     endfunction
 
+    // sense gates of two opposite phases at once, as in reset
+    function automatic bit crossed();
+        return sense_held == 4'b0101 || sense_held == 4'b1010;
+    endfunction
+
     // GM1 input: the sense pair of the phase
+    // The crossed sense joins both inputs to the same two terminals.
     function automatic real sense_target();
         integer hb, hs;
+        if (crossed())
+            return 0.0;
         hb = phase_of(bias_held);
         hs = phase_of(sense_held);
         if (hb < 0 || hs < 0)
@@ -157,8 +165,12 @@ module hall_fe_model (
         end
 
         // current-domain chopper and folded-cascode integrator
+        // The residual offset is measured on the running sequence, so it is
+        // left out in reset, where the sense gates do not switch.
         sign = chop_held ? -1.0 : 1.0;
-        drive = sign * (vs + core_offset - gm2 / gm1 * vf) + residual_offset;
+        drive = sign * (vs + core_offset - gm2 / gm1 * vf);
+        if (!crossed())
+            drive = drive + residual_offset;
         settled = open_gain * drive;
         integrator = settled + (integrator - settled) * $exp(-dt * 2.0 * PI * gbw / open_gain);
         integrator = clip(integrator, -2.0 * vdd, 2.0 * vdd);
