@@ -45,7 +45,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=15
 save vdd range bfield outp outn xdut.chop
-tran 1n 25.5u
+tran 2n 25.5u
 
 let b = v(bfield)
 let vd = v(outp) - v(outn)

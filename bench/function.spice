@@ -46,7 +46,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=15
 save bfield outp outn xdut.chop en
-tran 1n 21u
+tran 2n 21u
 
 let b = v(bfield)
 let vd = v(outp) - v(outn)

@@ -47,7 +47,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=15
 save vdd range bfield outp outn xdut.xcore.xopen.in1p xdut.xcore.xopen.in1n xdut.chop xdut.shorted
-tran 1n 29u
+tran 2n 29u
 
 let b = v(bfield)
 let vd = v(outp) - v(outn)

@@ -64,7 +64,7 @@ xplate pa pb pc pd bfield hall_plate
 cloadp outp 0 10p
 cloadn outn 0 10p
 
-.tran 1n {lead+9*point400+turn+9*point100}
+.tran 2n {lead+9*point400+turn+9*point100}
 
 .control
 set num_threads=1

@@ -56,7 +56,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=15
 save vdd outp outn outp_high outn_high xdut.chop
-tran 1n 30u uic
+tran 2n 30u uic
 
 let chop = v(xdut.chop)
 let vd = v(outp) - v(outn)

@@ -37,7 +37,7 @@ set num_threads=1
 * edge, so xtrtol restores the default of 7.
 set xtrtol=7
 save vdd vsupply#branch xdut.chop
-tran 1n 5u
+tran 2n 5u
 
 * mean over 3 to 5 us, four whole spinning periods of 500 ns, after the start's
 * common-mode transient

@@ -52,9 +52,11 @@ Pins
      - 64 MHz clock, CMOS levels
    * - en
      - input
-     - low holds the sequencer in reset with the amplifier closed and
-       unchopped in phase 0; must be released by a register on the rising
-       edge of clk (the RTL has no reset synchroniser)
+     - low holds the sequencer in reset: bias in phase 0, both of GM1's
+       inputs on the plate's sense common mode, the loop closed and chopping,
+       so the outputs rest balanced near the common mode; must be released by
+       a register on the rising edge of clk (the RTL has no reset
+       synchroniser)
    * - range
      - input
      - 0 selects gain 400, 1 selects gain 100; asynchronous, taken at the
@@ -455,13 +457,8 @@ These items are not met or not built, and are printed by CI from
   saturation, and the common-mode phase margin is 22.6 degrees at ff, 105 C,
   1.62 V with low passives, 42.1 degrees at ss, 105 C with low passives and
   58.5 degrees at fs, 27 C.
-- The plate current follows the supply: over 1.62 to 1.98 V it lies within
-  -1.32 to +1.84 % of 40 times iref at the four process and temperature
-  corners (``make dr8``), though it holds within 1 % at each corner's own
-  supply.
 - The offset budget puts the PMOS cascodes at 16.4 uV and the outer NMOS
   cascodes at 10.6 uV at 3 sigma (``make offset-budget``).
-- On entry to reset the sequencer switches bias and sense at the same instant.
 - The project's CI run took 167.5 to 198.9 CPU minutes in three clean runs,
   against its budget of 180.
 

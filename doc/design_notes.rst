@@ -445,3 +445,40 @@ schematic view of every cell, so tools/variant.py now builds only the
 netlists and the sequencer for a schematic run; the budget then ran all 32
 groups (runs/offset_budget.txt, commit 7213f32).
 
+
+Reset railed both outputs
+-------------------------
+
+The first reset held bias and sense in phase 0 with the loop closed and
+unchopped. In that static phase the core's offset and the plate's own 2 mV sit
+inside the loop at full gain, so the outputs went to twice full scale, and
+every transient bench spent 6 to 8 us of each run recovering. On entry the
+asynchronous clear also moved bias and sense at the same instant, which broke
+the clock of non-overlap between a sense change and a bias change.
+
+Two literal fixes failed in trial runs on copies of the channel (schematic
+with the extracted core, at tt). Opening the sense gates and closing the
+shorts left GM1's gates floating once the shorts ran with the count, and with
+the count stopped the common-mode loop held both outputs at the supply
+(centre 1.798 V). Keeping the static phase 0 with the shorts closed still
+railed the outputs with mismatch: the stability bench's operating point at tt
+gave an output difference of up to 1.4 V (sigma 739 mV over its samples).
+
+The reset now closes the sense gates of phases 0 and 2 together once bias
+has returned to phase 0, which ties both of GM1's inputs to the plate's sense
+common mode, and keeps the count, the choppers, the feedback selects and the
+slot-0 shorts running. The offsets are then chopped as in operation and leave
+as ripple, and the outputs rest balanced: -0.7 to +10.7 mV of difference and a
+common mode of 0.74 to 0.79 V over three mismatch samples at tt. GM2's short
+is kept to slot 0 because a short held for the whole reset divides the
+feedback by about five, too little to pull a railed output back at ss_cold.
+On entry the sense gates open at once, bias holds over the first falling edge
+of clk and returns to phase 0 on the second, and the crossed sense closes 1.5
+clocks after bias moved; release waits for the count to start slot 0 of
+phase 0. The logic bench checks both orders, and the planted fault
+sequencer_bias_rising is still caught by it. With the balanced start the
+transient benches were shortened (gain 29 us, bandwidth 25.5 us, function
+21 us, start-up 30 us, supply 5 us, offset 12.06 us) and the project row
+enable holds the time from en's rise to an output within 4 mV of its settled
+value at +10 mT: 4.56 us at tt (``signoff sim signoff/hall_fe.toml function
+--corner tt`` on the merge of the reset, schematic with the extracted core).

@@ -44,7 +44,7 @@ drives 10 pF per side near 0.8 V of common mode.
 |---|---|---|
 | vdd, vss | supply | 1.62 to 1.98 V |
 | clk | input | 64 MHz clock |
-| en | input | low holds the sequencer in reset, with the amplifier closed in phase 0 |
+| en | input | low holds the sequencer in reset, with the loop closed and chopping and GM1's inputs joined, so the outputs rest balanced |
 | range | input | 0 selects gain 400 (+/-25 mT), 1 selects gain 100 (+/-100 mT) |
 | iref | input | 10 uA into the pin |
 | pa, pb, pc, pd | analog | the plate's terminals, in ring order |
