@@ -18,9 +18,9 @@ renable vdd en 1k
 rrange range 0 1k
 
 * field in mT
-* The record ends 20 us after the ramp, so a start-up of up to 16 us is resolved
+* The record ends 14 us after the ramp, so a start-up of up to 10 us is resolved
 * before the measurement's last 4 us.
-vfield bfield 0 pwl(0 10 30u 10)
+vfield bfield 0 pwl(0 10 24u 10)
 
 * channel starting with every node at 0 V
 xdut vdd 0 clk en range iref pa pb pc pd outp outn hall_fe
@@ -56,7 +56,7 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=15
 save vdd outp outn outp_high outn_high xdut.chop
-tran 2n 30u uic
+tran 2n 24u uic
 
 let chop = v(xdut.chop)
 let vd = v(outp) - v(outn)
