@@ -137,12 +137,17 @@ offset-samples: all runs
 		echo "$$corner,$$sample,$$(sed -n 's/^g400_uv = //p' $$log),$$(sed -n 's/^g100_uv = //p' $$log),$$(sed -n 's/^ripple_mvpp = //p' $$log)"; \
 	done; done; } > runs/offset_samples.csv
 
-# offset at ss_cold, where the gain-400 part is still settling from the start, with the CI bench's
-# 10 us to the range change and with 14 us
+# offset at ss_cold, sample by sample, with the bench's windows (settle=1) and with each window at least
+# twice as far from the release and from the range change (settle=2)
+OFFSET_SETTLING := build/signoff/offset_settling/spec/offset/ss_cold
+
 offset-settling: all runs
 	-git describe --always --dirty > runs/offset_settling.txt; \
-	$(SIM) offset --corner ss_cold --samples 10 --at range_at=10e-6,14e-6 -j 8 \
-		--out build/signoff/offset_settling >> runs/offset_settling.txt 2>&1; cat runs/offset_settling.txt
+	echo "signoff sim signoff/hall_fe.toml offset --corner ss_cold --samples 10 --at settle=1,2" >> runs/offset_settling.txt; \
+	$(SIM) offset --corner ss_cold --samples 10 --at settle=1,2 -j 2 \
+		--out build/signoff/offset_settling >> runs/offset_settling.txt 2>&1; \
+	$(PYTHON) tools/sample_compare.py $(OFFSET_SETTLING)_settle_1.0 $(OFFSET_SETTLING)_settle_2.0 \
+		--figure g400_uv:1 --figure g100_uv:1 --figure ripple_mvpp >> runs/offset_settling.txt; cat runs/offset_settling.txt
 
 # linearity at ss_hot at two point lengths (design review DR10)
 dr10: all runs

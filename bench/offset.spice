@@ -24,9 +24,12 @@ riref reference iref 5meg
 * (8.302 to 9.302 us) starts 7.75 us after the release, 5 loop time
 * constants at ss_hot (105.5 kHz), and range rises 32 ns before range_s loads
 * at 9.552 us, 1.5 us ahead of the gain-100 window.
+* settle=2 keeps that alignment and moves both windows at least twice as far
+* from the release and from range_s (make offset-settling).
+.param settle=1
 .param enable_at=0.2u
-.param range_at=9.52u
-.param stop_at=12.06u
+.param range_at={9.52u + 8u*(settle - 1)}
+.param stop_at={range_at + 2.54u + 1.5u*(settle - 1)}
 vclock clock_source 0 pulse(0 {vdd} 5n 0.2n 0.2n 7.6125n 15.625n)
 rclock clock_source clk 50
 venable enable_source 0 pwl(0 0 {enable_at} 0 {enable_at+1n} {vdd})
@@ -42,9 +45,13 @@ xplate pa pb pc pd bfield hall_plate
 cloadp outp 0 10p
 cloadn outn 0 10p
 
-* Both outputs start equal, as from a precharged ADC load. From the operating
-* point with every switch open they can start 1.2 V apart at ss_cold with
-* mismatch, and the common-mode start then holds that for 10 us.
+* Both outputs start at the common mode, where a reset of several microseconds
+* leaves them (a 12 us reset gave the same offsets within 0.4 uV), since the
+* row is the settled offset of a channel enabled out of reset. The operating
+* point has every switch open, because the co-simulated sequencer drives its
+* outputs low until it runs, so both amplifier inputs float and mismatch rails
+* one output. The gain-400 loop then takes about 8 us to recover, which left
+* up to 10 uV in the gain-400 window at ss_cold.
 .ic v(outp)=0.8 v(outn)=0.8
 
 .tran 1n {stop_at}

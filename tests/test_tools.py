@@ -6,6 +6,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "tools"))
 
 import noise_table  # noqa: E402
+import sample_compare  # noqa: E402
 import speed_check  # noqa: E402
 import variant  # noqa: E402
 
@@ -68,3 +69,31 @@ def test_speed_check_reads_the_summary_line_at_tt_only(tmp_path):
                     "row gain_g400, met on the schematic: 396.941 V/V (at least 392, at most 408) at tt\n")
     assert speed_check.figures(path, "gain") == {"g400": 396.94, "g100": 100.42}
     assert speed_check.figures(path, "offset") == {}
+
+
+def write_samples(folder, prefix, values):
+    for sample, (g400, ripple) in enumerate(values, start=1):
+        run = folder / f"{prefix}_sample_{sample}"
+        run.mkdir()
+        (run / "post.log").write_text(f"g400_uv = {g400}\nripple_mvpp = {ripple}\n")
+    return str(folder / prefix)
+
+
+def test_sample_compare_takes_differences_sample_by_sample(tmp_path, capsys):
+    first = write_samples(tmp_path, "ss_cold_settle_1.0", [(-11.5, 18.5), (10.5, 122.6)])
+    second = write_samples(tmp_path, "ss_cold_settle_2.0", [(-11.1, 18.4), (10.4, 122.7)])
+    verdict = sample_compare.main([first, second, "--samples", "2", "--figure", "g400_uv:1", "--figure", "ripple_mvpp"])
+    lines = capsys.readouterr().out.splitlines()
+    assert verdict == 0
+    assert "   1    -11.5000    -11.1000    +0.4000" in lines
+    assert "g400_uv: largest difference +0.4000 (under 1)" in lines
+    assert any(line.startswith("ripple_mvpp: largest difference") and "under" not in line for line in lines)
+
+
+def test_sample_compare_fails_a_missing_sample_or_a_large_difference(tmp_path, capsys):
+    first = write_samples(tmp_path, "a", [(1.0, 1.0), (2.0, 1.0)])
+    second = write_samples(tmp_path, "b", [(2.5, 1.0)])
+    assert sample_compare.main([first, second, "--samples", "1", "--figure", "g400_uv:1"]) == 1
+    assert "NOT under 1" in capsys.readouterr().out
+    assert sample_compare.main([first, second, "--samples", "2", "--figure", "g400_uv"]) == 1
+    assert "   2  missing" in capsys.readouterr().out
