@@ -28,8 +28,8 @@ riref reference iref 5meg
 * from the release and from range_s (make offset-settling).
 .param settle=1
 .param enable_at=0.2u
-.param range_at={9.52u + 8u*(settle - 1)}
-.param stop_at={range_at + 2.54u + 1.5u*(settle - 1)}
+.param range_at={9.52u+8u*(settle-1)}
+.param stop_at={range_at+2.54u+1.5u*(settle-1)}
 vclock clock_source 0 pulse(0 {vdd} 5n 0.2n 0.2n 7.6125n 15.625n)
 rclock clock_source clk 50
 venable enable_source 0 pwl(0 0 {enable_at} 0 {enable_at+1n} {vdd})
