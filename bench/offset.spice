@@ -54,7 +54,7 @@ cloadn outn 0 10p
 * up to 10 uV in the gain-400 window at ss_cold.
 .ic v(outp)=0.8 v(outn)=0.8
 
-.tran 1n {stop_at}
+.tran 2n {stop_at}
 
 .control
 set num_threads=1
