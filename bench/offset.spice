@@ -50,8 +50,8 @@ cloadn outn 0 10p
 * row is the settled offset of a channel enabled out of reset. The operating
 * point has every switch open, because the co-simulated sequencer drives its
 * outputs low until it runs, so both amplifier inputs float and mismatch rails
-* one output. The gain-400 loop then takes about 8 us to recover, which left
-* up to 10 uV in the gain-400 window at ss_cold.
+* one output. The gain-400 loop then takes about 8 us to recover, which moved
+* the gain-400 figure by 7 and 10 uV in two samples at ss_cold.
 .ic v(outp)=0.8 v(outn)=0.8
 
 * The other benches step at most 1 ns. 2 ns moves no offset of 10 samples at
