@@ -54,8 +54,8 @@ cloadn outn 0 10p
 * the gain-400 figure by 7 and 10 uV in two samples at ss_cold.
 .ic v(outp)=0.8 v(outn)=0.8
 
-* The other benches step at most 1 ns. 2 ns moves no offset of 10 samples at
-* ss_cold by more than 0.06 uV (runs/offset_step.txt).
+* A 2 ns step moves no offset of 10 samples at ss_cold by more than 0.06 uV
+* against 1 ns (runs/offset_step.txt).
 .tran 2n {stop_at}
 
 .control
