@@ -6,13 +6,13 @@
 * can break either loop.
 .subckt hall_core_open vdd vss iref pa pb pc pd outp outn bias0 bias1 bias2 bias3
 + sense0 sense1 sense2 sense3 fb400_0 fb400_1 fb100_0 fb100_1 shorted chop fbp fbn gp gn sp sn
-xbias vdd vss iref vhi vlo pbias ptail pcas ncas vpcm vlow vclamp nls nsinkb ncas2 bias
+xbias vdd vss iref vhi vlo pbias ptail pcas ncas vpcm nls nsinkb ncas2 bias
 xdrive vdd vss iref vm ncas plate_drive
 xspin vdd vss vm pa pb pc pd in1p in1n vhi vlo bias0 bias1 bias2 bias3 sense0 sense1 sense2 sense3 shorted spin_matrix
 xgm vdd vss in1p in1n gp gn fa fb ptail gm_core
 xfb vdd vss t400p t400n t100p t100n fbp fbn fb400_0 fb400_1 fb100_0 fb100_1 shorted chop_fb
 xfold vdd vss fa fb o1a o1b chop nsink nsinkb ncas pcas pbias ncas2 fold_cascode
-xout vdd vss o1a o1b outp outn centre vpcm vclamp vlow nsink pbias out_stage
+xout vdd vss o1a o1b outp outn centre vpcm nsink pbias ptail out_stage
 xstr vdd vss sp sn t100p t400p centre t400n t100n nls chop rstring
 .ends hall_core_open
 

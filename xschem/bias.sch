@@ -15,11 +15,9 @@ C {devices/iopin.sym} -400 120 0 0 {name=p7 lab=ptail}
 C {devices/iopin.sym} -400 140 0 0 {name=p8 lab=pcas}
 C {devices/iopin.sym} -400 160 0 0 {name=p9 lab=ncas}
 C {devices/iopin.sym} -400 180 0 0 {name=p10 lab=vpcm}
-C {devices/iopin.sym} -400 200 0 0 {name=p11 lab=vlow}
-C {devices/iopin.sym} -400 220 0 0 {name=p12 lab=vclamp}
-C {devices/iopin.sym} -400 240 0 0 {name=p13 lab=nls}
-C {devices/iopin.sym} -400 260 0 0 {name=p14 lab=nsinkb}
-C {devices/iopin.sym} -400 280 0 0 {name=p15 lab=ncas2}
+C {devices/iopin.sym} -400 200 0 0 {name=p11 lab=nls}
+C {devices/iopin.sym} -400 220 0 0 {name=p12 lab=nsinkb}
+C {devices/iopin.sym} -400 240 0 0 {name=p13 lab=ncas2}
 C {sky130_fd_pr/nfet_01v8.sym} 0 0 0 0 {name=Mref W=8 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=nref}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=iref}
@@ -97,10 +95,10 @@ C {devices/lab_pin.sym} 0 670 0 1 {name=l49 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} -20 640 0 0 {name=l50 sig_type=std_logic lab=vss}
 T {4 x the 8.6 kohm sink degeneration} 130 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 700 640 0 0 {name=Rdiv[21:0] W=0.69 L=84 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 700 610 0 1 {name=l51 sig_type=std_logic lab=vhi,vd[1:2],vclamp,vd[4:10],vpcm,ve[1:8],vlow,ve10}
-C {devices/lab_pin.sym} 700 670 0 1 {name=l52 sig_type=std_logic lab=vd[1:2],vclamp,vd[4:10],vpcm,ve[1:8],vlow,ve10,vlo}
+C {devices/lab_pin.sym} 700 610 0 1 {name=l51 sig_type=std_logic lab=vhi,vd[1:10],vpcm,ve[1:10]}
+C {devices/lab_pin.sym} 700 670 0 1 {name=l52 sig_type=std_logic lab=vd[1:10],vpcm,ve[1:10],vlo}
 C {devices/lab_pin.sym} 680 640 0 0 {name=l53 sig_type=std_logic lab=vss}
-T {40 kohm units across the plate's bias terminals: vpcm is the plate's sense common mode, vclamp sits 8/11 of the way from vpcm to vhi and vlow 2/22 up; draws 1 uA of the 0.4 mA} 830 620 0 0 0.2 0.2 {}
+T {40 kohm units across the plate's bias terminals: vpcm, the middle tap, is the plate's sense common mode; draws 1 uA of the 0.4 mA} 830 620 0 0 0.2 0.2 {}
 T {filters the spinning steps on vm (0.8 pF x 110 kohm)} 1530 620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 800 0 0 {name=Cvpcm model=cap_mim_m3_1 W=20 L=20 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 770 0 1 {name=l56 sig_type=std_logic lab=vpcm}
@@ -144,11 +142,11 @@ C {devices/lab_pin.sym} 680 1120 0 0 {name=l81 sig_type=std_logic lab=vig}
 C {devices/lab_pin.sym} 720 1150 0 1 {name=l82 sig_type=std_logic lab=vx}
 C {devices/lab_pin.sym} 720 1120 0 1 {name=l83 sig_type=std_logic lab=vss}
 T {wide lvt follower: a low gate voltage leaves the pair's output device 0.3 V} 830 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 1120 0 0 {name=Rrep[26:0] W=2.85 L=7.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1400 1090 0 1 {name=l84 sig_type=std_logic lab=vx,vx[1:26]}
-C {devices/lab_pin.sym} 1400 1150 0 1 {name=l85 sig_type=std_logic lab=vx[1:26],vss}
+C {sky130_fd_pr/res_high_po.sym} 1400 1120 0 0 {name=Rrep[25:0] W=2.85 L=7.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 1090 0 1 {name=l84 sig_type=std_logic lab=vx,vx[1:25]}
+C {devices/lab_pin.sym} 1400 1150 0 1 {name=l85 sig_type=std_logic lab=vx[1:25],vss}
 C {devices/lab_pin.sym} 1380 1120 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {27 string units: irep = vpcm / 27 kohm = 4 x the half-sink current, so the shift is 0.92 vpcm and the outputs sit near 0.8 V} 1530 1100 0 0 0.2 0.2 {}
+T {26 string units: irep = vpcm / 26 kohm = 4 x the half-sink current, so the shift is 0.96 vpcm and the outputs sit near 0.8 V (27 left 0.76 V at ff_hot_low once the centre sat at vpcm)} 1530 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1280 0 0 {name=Mvid W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1310 0 1 {name=l87 sig_type=std_logic lab=vid}
 C {devices/lab_pin.sym} -20 1280 0 0 {name=l88 sig_type=std_logic lab=vid}

@@ -38,18 +38,12 @@ T {ncas} 95 14 0 1 0.15 0.15 {}
 B 5 117.5 37.5 122.5 42.5 {name=vpcm dir=inout}
 L 7 120 40 100 40 {}
 T {vpcm} 95 34 0 1 0.15 0.15 {}
-B 5 117.5 57.5 122.5 62.5 {name=vlow dir=inout}
+B 5 117.5 57.5 122.5 62.5 {name=nls dir=inout}
 L 7 120 60 100 60 {}
-T {vlow} 95 54 0 1 0.15 0.15 {}
-B 5 117.5 77.5 122.5 82.5 {name=vclamp dir=inout}
+T {nls} 95 54 0 1 0.15 0.15 {}
+B 5 117.5 77.5 122.5 82.5 {name=nsinkb dir=inout}
 L 7 120 80 100 80 {}
-T {vclamp} 95 74 0 1 0.15 0.15 {}
-B 5 117.5 97.5 122.5 102.5 {name=nls dir=inout}
-L 7 120 100 100 100 {}
-T {nls} 95 94 0 1 0.15 0.15 {}
-B 5 117.5 117.5 122.5 122.5 {name=nsinkb dir=inout}
-L 7 120 120 100 120 {}
-T {nsinkb} 95 114 0 1 0.15 0.15 {}
+T {nsinkb} 95 74 0 1 0.15 0.15 {}
 B 5 -122.5 137.5 -117.5 142.5 {name=ncas2 dir=inout}
 L 7 -120 140 -100 140 {}
 T {ncas2} -95 134 0 0 0.15 0.15 {}

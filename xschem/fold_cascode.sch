@@ -56,11 +56,11 @@ C {devices/lab_pin.sym} -20 320 0 0 {name=l25 sig_type=std_logic lab=nsink}
 C {devices/lab_pin.sym} 20 350 0 1 {name=l26 sig_type=std_logic lab=nka}
 C {devices/lab_pin.sym} 20 320 0 1 {name=l27 sig_type=std_logic lab=vss}
 T {cmfb sink, 85 uA: falls to zero when both outputs stick high; L = 1 keeps the common-mode pole high} 130 300 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 700 320 0 0 {name=Rka W=2.85 L=28.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 700 320 0 0 {name=Rka W=5.7 L=56.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 700 290 0 1 {name=l28 sig_type=std_logic lab=nka}
 C {devices/lab_pin.sym} 700 350 0 1 {name=l29 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 680 320 0 0 {name=l30 sig_type=std_logic lab=vss}
-T {3.3 kohm degeneration, 0.3 V} 830 300 0 0 0.2 0.2 {}
+T {3.23 kohm degeneration, 0.3 V: four times the area of 2.85/28.3, which halves their offset term} 830 300 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 320 0 0 {name=Msb W=112 L=3 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {devices/lab_pin.sym} 1420 290 0 1 {name=l31 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 1380 320 0 0 {name=l32 sig_type=std_logic lab=nsinkb}
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 720 450 0 1 {name=l38 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 680 480 0 0 {name=l39 sig_type=std_logic lab=nsink}
 C {devices/lab_pin.sym} 720 510 0 1 {name=l40 sig_type=std_logic lab=nkb}
 C {devices/lab_pin.sym} 720 480 0 1 {name=l41 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/res_high_po.sym} 1400 480 0 0 {name=Rkb W=2.85 L=28.3 model=res_high_po spiceprefix=X mult=1}
+C {sky130_fd_pr/res_high_po.sym} 1400 480 0 0 {name=Rkb W=5.7 L=56.6 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 1400 450 0 1 {name=l42 sig_type=std_logic lab=nkb}
 C {devices/lab_pin.sym} 1400 510 0 1 {name=l43 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1380 480 0 0 {name=l44 sig_type=std_logic lab=vss}

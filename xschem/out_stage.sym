@@ -32,17 +32,14 @@ T {centre} 95 -6 0 1 0.15 0.15 {}
 B 5 117.5 17.5 122.5 22.5 {name=vpcm dir=inout}
 L 7 120 20 100 20 {}
 T {vpcm} 95 14 0 1 0.15 0.15 {}
-B 5 117.5 37.5 122.5 42.5 {name=vclamp dir=inout}
+B 5 117.5 37.5 122.5 42.5 {name=nsink dir=inout}
 L 7 120 40 100 40 {}
-T {vclamp} 95 34 0 1 0.15 0.15 {}
-B 5 117.5 57.5 122.5 62.5 {name=vlow dir=inout}
+T {nsink} 95 34 0 1 0.15 0.15 {}
+B 5 117.5 57.5 122.5 62.5 {name=pbias dir=inout}
 L 7 120 60 100 60 {}
-T {vlow} 95 54 0 1 0.15 0.15 {}
-B 5 117.5 77.5 122.5 82.5 {name=nsink dir=inout}
+T {pbias} 95 54 0 1 0.15 0.15 {}
+B 5 117.5 77.5 122.5 82.5 {name=ptail dir=inout}
 L 7 120 80 100 80 {}
-T {nsink} 95 74 0 1 0.15 0.15 {}
-B 5 117.5 97.5 122.5 102.5 {name=pbias dir=inout}
-L 7 120 100 100 100 {}
-T {pbias} 95 94 0 1 0.15 0.15 {}
+T {ptail} 95 74 0 1 0.15 0.15 {}
 T {@symname} 0 -40 0 0 0.25 0.25 {hcenter=true}
 T {@name} 0 125 0 0 0.2 0.2 {hcenter=true}
