@@ -40,7 +40,6 @@ GROUPS = [
     ("cm_caps", "common-mode capacitors", "out_stage", "Cma", 2),
     ("cmfb_pair", "common-mode feedback pair", "out_stage", "Mca", 2),
     ("cmfb_tails", "common-mode feedback tails", "out_stage", "Mt1", 2),
-    ("cm_trim_pair", "common-mode integrator pair", "out_stage", "Mia", 2),
     ("rf_halves", "RF halves", "rstring", "Rfp[98:0]", 2),
     ("tap_t100", "t100-to-t400 tap sections", "rstring", "Rmp0[2:0]", 8),
     ("tap_t400", "t400-to-centre tap sections", "rstring", "Rgp0", 8),
