@@ -63,6 +63,12 @@ let vd = v(outp) - v(outn)
 wrdata startup_zero.txt vdd vd chop
 let vd = v(outp_high) - v(outn_high)
 wrdata startup_high.txt vdd vd chop
+
+* common mode of the released instance, lowest after the release and highest after that
+let vc_high = (v(outp_high) + v(outn_high)) / 2
+meas tran release_low_v min vc_high from=10.01u to=30u
+meas tran release_low_at min_at vc_high from=10.01u to=30u
+meas tran release_high_v max vc_high from=$&release_low_at to=30u
 .endc
 
 .end
