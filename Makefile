@@ -16,7 +16,7 @@ include mk/sequencer.mk
 include mk/flow.mk
 include mk/model.mk
 
-.PHONY: margins offset-settling datasheet-plots offset-samples startup-mismatch dr8 dr10 crossings all netlists layout reduced png function test pytest signoff clean speed dr1 dr2 dr3 dr4 dr5 dr6 budget-patches offset-budget
+.PHONY: dr12 margins offset-settling datasheet-plots offset-samples startup-mismatch dr8 dr10 crossings all netlists layout reduced png function test pytest signoff clean speed dr1 dr2 dr3 dr4 dr5 dr6 budget-patches offset-budget
 
 all: netlists sequencer layout reduced
 
@@ -102,6 +102,17 @@ dr5: all runs
 
 dr6: all runs
 	-git describe --always --dirty > runs/dr6.txt; $(SIM) bandwidth --corner ss_hot >> runs/dr6.txt 2>&1; cat runs/dr6.txt
+
+# start-up from both outputs at the supply with both common-mode sinks 3 % strong (design review DR12):
+# settle_us must stay within the row's 25 us, so the state does not persist
+DR12 := --bench startup --patch tests/cases/dr12_strong_sinks.patch --patched-only
+
+dr12: all runs
+	git describe --always --dirty > runs/dr12.txt
+	-for corner in ss_cold ss_hot; do \
+		$(VARIANT) $(DR12) --corner $$corner --log runs/dr12_$$corner.log >> runs/dr12.txt; done; \
+	$(VARIANT) $(DR12) --corner ff_hot_low --config signoff/crossings.toml --log runs/dr12_ff_hot_low.log >> runs/dr12.txt; \
+	cat runs/dr12.txt
 
 # simulator speed of the function bench, a record and not a timed test
 # CPU seconds grow with the machine's load, so the time points and the load average are recorded too.

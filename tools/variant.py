@@ -27,7 +27,7 @@ class RunFailed(RuntimeError):
     pass
 
 
-def simulate(patch, bench, corner, samples, log, schematic=False):
+def simulate(patch, bench, corner, samples, log, schematic=False, config="signoff/hall_fe.toml"):
     with tempfile.TemporaryDirectory(prefix="hall_variant_") as tmp:
         folder = Path(tmp) / "main"
         copy_project(folder)
@@ -37,7 +37,7 @@ def simulate(patch, bench, corner, samples, log, schematic=False):
         # schematic run builds no layout and no extraction.
         targets = ["netlists", "sequencer"] if schematic else ["all"]
         subprocess.run(["make", "-s", *targets], cwd=folder, check=True, stdout=subprocess.DEVNULL)
-        command = ["signoff", "sim", "signoff/hall_fe.toml", bench, "--corner", corner]
+        command = ["signoff", "sim", config, bench, "--corner", corner]
         if samples is not None:
             command += ["--samples", str(samples)]
         if schematic:
@@ -62,24 +62,32 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--bench", required=True)
     parser.add_argument("--corner", default="tt")
+    parser.add_argument("--config", default="signoff/hall_fe.toml", help="configuration that holds the corner")
     parser.add_argument("--samples", type=int)
     parser.add_argument("--schematic", action="store_true", help="simulate the schematics of the drawn cells too")
     parser.add_argument("--patch", help="test patch for the variant; without it only the base is run")
+    parser.add_argument("--patched-only", action="store_true", help="run the patched copy alone and record its figures")
     parser.add_argument("--figure", action="append", default=[], help="figure to compare (repeatable)")
     parser.add_argument("--limit", type=float, help="largest allowed change of each compared figure")
     parser.add_argument("--log", required=True, help="record of the run")
     args = parser.parse_args()
+    if args.patched_only and not args.patch:
+        parser.error("--patched-only needs --patch")
 
     with open(args.log, "w") as log:
         try:
-            base = simulate(None, args.bench, args.corner, args.samples, log, args.schematic)
-            variant = args.patch and simulate(args.patch, args.bench, args.corner, args.samples, log, args.schematic)
+            # with --patched-only the first and only run is the patched copy
+            first = args.patch if args.patched_only else None
+            base = simulate(first, args.bench, args.corner, args.samples, log, args.schematic, args.config)
+            variant = (args.patch and not args.patched_only
+                       and simulate(args.patch, args.bench, args.corner, args.samples, log, args.schematic, args.config))
         except RunFailed as error:
             raise SystemExit(str(error))
         commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
         view = "schematic view" if args.schematic else "extracted view of the drawn cells, schematic view of the rest"
-        lines = [f"bench {args.bench}, corner {args.corner}, samples {args.samples}, {view}, at {commit or 'an unknown commit'}"]
-        if not args.patch:
+        lines = [f"bench {args.bench}, corner {args.corner}, samples {args.samples}, {view}, at {commit or 'an unknown commit'}"
+                 + (f", patched with {args.patch}" if args.patched_only else "")]
+        if not args.patch or args.patched_only:
             lines += [f"{name} = {value:.6g}" for name, value in base.items()]
             verdict = 0
         else:
