@@ -142,11 +142,11 @@ C {devices/lab_pin.sym} 680 1120 0 0 {name=l81 sig_type=std_logic lab=vig}
 C {devices/lab_pin.sym} 720 1150 0 1 {name=l82 sig_type=std_logic lab=vx}
 C {devices/lab_pin.sym} 720 1120 0 1 {name=l83 sig_type=std_logic lab=vss}
 T {wide lvt follower: a low gate voltage leaves the pair's output device 0.3 V} 830 1100 0 0 0.2 0.2 {}
-C {sky130_fd_pr/res_high_po.sym} 1400 1120 0 0 {name=Rrep[25:0] W=2.85 L=7.5 model=res_high_po spiceprefix=X mult=1}
-C {devices/lab_pin.sym} 1400 1090 0 1 {name=l84 sig_type=std_logic lab=vx,vx[1:25]}
-C {devices/lab_pin.sym} 1400 1150 0 1 {name=l85 sig_type=std_logic lab=vx[1:25],vss}
+C {sky130_fd_pr/res_high_po.sym} 1400 1120 0 0 {name=Rrep[24:0] W=2.85 L=7.5 model=res_high_po spiceprefix=X mult=1}
+C {devices/lab_pin.sym} 1400 1090 0 1 {name=l84 sig_type=std_logic lab=vx,vx[1:24]}
+C {devices/lab_pin.sym} 1400 1150 0 1 {name=l85 sig_type=std_logic lab=vx[1:24],vss}
 C {devices/lab_pin.sym} 1380 1120 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {26 string units: irep = vpcm / 26 kohm = 4 x the half-sink current, so the shift is 0.96 vpcm and the outputs sit near 0.8 V (27 left 0.76 V at ff_hot_low once the centre sat at vpcm)} 1530 1100 0 0 0.2 0.2 {}
+T {25 string units: irep = vpcm / 25 kohm = 4 x the half-sink current, so the shift is 0.99 vpcm and the outputs sit near 0.8 V (27 left 0.76 V at ff_hot_low once the centre sat at vpcm)} 1530 1100 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 1280 0 0 {name=Mvid W=16 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 1310 0 1 {name=l87 sig_type=std_logic lab=vid}
 C {devices/lab_pin.sym} -20 1280 0 0 {name=l88 sig_type=std_logic lab=vid}
