@@ -195,7 +195,7 @@ C {devices/lab_pin.sym} 1420 1570 0 1 {name=l111 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 1380 1600 0 0 {name=l112 sig_type=std_logic lab=xr}
 C {devices/lab_pin.sym} 1420 1630 0 1 {name=l113 sig_type=std_logic lab=skr}
 C {devices/lab_pin.sym} 1420 1600 0 1 {name=l114 sig_type=std_logic lab=vss}
-T {copy of Mkx and Rkx at 9.5 uA: xr is where x would put Mkx at the clamp current (8 uA at 1.62 V and 105 C, where Mtc runs out of room)} 1530 1580 0 0 0.2 0.2 {}
+T {copy of Mkx and Rkx at 9.5 uA (tt): xr is where x would put Mkx at the clamp current, which falls to 8 uA at 1.62 V, where Mtc runs out of room} 1530 1580 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 1760 0 0 {name=Rkr[3:0] W=0.69 L=43 model=res_high_po spiceprefix=X mult=1}
 C {devices/lab_pin.sym} 0 1730 0 1 {name=l115 sig_type=std_logic lab=skr,rkr[1:3]}
 C {devices/lab_pin.sym} 0 1790 0 1 {name=l116 sig_type=std_logic lab=rkr[1:3],vss}
@@ -217,7 +217,7 @@ C {devices/lab_pin.sym} 20 1890 0 1 {name=l125 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} -20 1920 0 0 {name=l126 sig_type=std_logic lab=xg}
 C {devices/lab_pin.sym} 20 1950 0 1 {name=l127 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 20 1920 0 1 {name=l128 sig_type=std_logic lab=x}
-T {clamp: takes the integrating current once x reaches xr, a little above the highest operating point (Mkx 6.8 uA at ff_hot_low with 3 % strong sinks); half of Mxr, for less leakage below the knee} 130 1900 0 0 0.2 0.2 {}
+T {clamp: takes the integrating current once x reaches xr, a little above the highest operating point; half of Mxr, so that it leaks at most 0.22 uA with 3 % strong sinks (fs, 105 C, 1.62 V)} 130 1900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1920 0 0 {name=Mt5 W=19.1 L=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 1890 0 1 {name=l129 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 680 1920 0 0 {name=l130 sig_type=std_logic lab=pbias}
