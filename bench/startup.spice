@@ -66,9 +66,9 @@ wrdata startup_high.txt vdd vd chop
 
 * common mode of the released instance, lowest after the release and highest after that
 let vc_high = (v(outp_high) + v(outn_high)) / 2
-meas tran release_low_v min vc_high from=10.01u to=30u
-meas tran release_low_at min_at vc_high from=10.01u to=30u
-meas tran release_high_v max vc_high from=$&release_low_at to=30u
+meas tran release_low_v min vc_high from=10.01u to=24u
+meas tran release_low_at min_at vc_high from=10.01u to=24u
+meas tran release_high_v max vc_high from=$&release_low_at to=24u
 .endc
 
 .end

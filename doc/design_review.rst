@@ -354,6 +354,83 @@ ss_hot (27.8 nV/rtHz), the differential margins at ff, 105 C, 1.62 V (86.5 and
 margins at ss_hot (26 mV on the common-mode sinks, 35 mV on the inner NMOS
 cascodes).
 
+Findings of the review of the built specification
+-------------------------------------------------
+
+The specification was met at the four corners when a review read the netlists
+and waveforms of a clean-clone CI run and reran the stability bench at the
+crossings of the ranges. Its findings and their answers:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RV8
+     - Gain 376.7 at ss, 105 C, 1.98 V with high passives: the outer NMOS
+       cascodes in triode, because ncas2 came from an lvt PMOS out of
+       saturation at 1.62 V and rose with the supply.
+     - serious
+     - ncas2 is a diode stack (a replica of the output device at 0.3 times its
+       current density over an NMOS diode) fed from a low-vdsat lvt PMOS
+       mirror, so it no longer follows the supply (design notes, Crossings).
+     - Rows gain_g400 and gain_g100 of signoff/crossings.toml at the six
+       crossings; ``make margins`` prints the saturation margin of every
+       first-stage sink, cascode and load at 1.62 and 1.98 V, 105 and -40 C.
+   * - RV9
+     - Common-mode margin 22.6 degrees at ff, 105 C, 1.62 V with low passives,
+       none printed at ss, 105 C, 1.98 V, and a common mode that swung from
+       rail to rail on enable.
+     - serious
+     - COMMON_MODE_FIX
+     - Row stability_cm at the four corners and the six crossings; the
+       start-up bench's common-mode excursion after release.
+   * - RV10
+     - Reset held the amplifier in static phase 0, so the outputs railed and
+       every transient bench spent 6 to 8 us recovering.
+     - serious
+     - Reset ties both of GM1's inputs to the plate's sense common mode
+       through the sense gates of phases 0 and 2 and keeps the loop closed and
+       chopping, so the outputs rest balanced. The literal fix (sense open,
+       shorts held) left GM1's gates floating or railed the outputs with
+       mismatch (design notes, Reset railed both outputs).
+     - Project row enable at every corner and crossing; the benches start
+       balanced and are shorter; ``make offset-settling``.
+   * - RV11
+     - Entry to reset moved bias and sense at the same instant.
+     - serious
+     - Sense opens at once, bias returns to phase 0 on the second falling
+       edge of clk and the crossed sense closes 1.5 clocks later.
+     - The logic bench checks entry and release; the reset test finds no
+       unknown output; the planted fault sequencer_bias_rising is caught.
+   * - RV12
+     - Plate current +1.45 % of 40 times iref at ss_cold, 1.98 V.
+     - minor
+     - A 40:1 mirror of 40 identical 8/2 output devices against one 8/2
+       reference, each with its own 16/1 cascode, whose gate diode leaves the
+       mirror 0.1 to 0.15 V over vdsat, and regular-vt reference cascodes that
+       stay saturated (design notes, Plate current over the supply).
+     - ``make dr8`` (runs/dr8.txt, commit 0ad1e07, schematic with the
+       extracted core): -0.30 to -0.07 % at the four corners and three
+       supplies; row plate_current at the six crossings.
+   * - RV13
+     - CI took 184.7 CPU minutes, over the 180 that a 2-core machine allows.
+     - minor
+     - CI_FIX
+     - The clean-clone run's CPU time in the README.
+   * - RV14
+     - gm_core's Gm1/Gm2 row at 1 kHz is exactly 0 on a capacitance-only
+       extraction of a symmetric array.
+     - minor
+     - A second row holds the ratio at the chopping frequency, where the
+       extracted coupling acts.
+     - Row ratio_4mhz of signoff/gm_core.toml: -0.0008 to -0.0003 % over the
+       corners and supplies of ``make dr8``.
+
 Recorded runs
 -------------
 
