@@ -388,6 +388,55 @@ common-mode ring after the start then lasted about 11 us and put the gain at
 24.8 degrees and a gain of 400.09 there. The common-mode loop itself is the
 subject of the next note.
 
+One common-mode loop
+--------------------
+
+The common-mode loop was a fast path, a slow integrating trim and two clamps,
+and its margin followed the passives' corner (previous note). It is now one
+loop, sensed at the string's centre. A degenerated PMOS pair (Mca, Mcb)
+compares the centre with vpcm. One copy of each side's current goes straight
+into the sinks' gate node nsink (Mny), and cascoded copies of both sides charge
+Cx (9.8 pF) at node x, whose voltage drives a small transconductor (Mkx with
+Rkx) into nsink as well. The common-mode Miller capacitors (Cma, Cmb) are
+driven by a source follower of the centre (Mfb), so above a few megahertz the
+loop gain is the ratio of these capacitors to the differential Miller
+capacitors and the loop crosses over where the output stage rolls off. A
+replica of GM2 at a tenth of its size on GM2's tail node (ptail) pulls a
+mirrored current from nsink, so the sinks follow GM2's tail current and lose
+GM2's share when both outputs sit at the supply (design review DR12). The
+common-mode margin is 95.3 to 104.1 degrees at the four corners and six
+crossings (stability bench, commit 4f88c50, schematic with the extracted core),
+and the bench prints each loop's least phase above unity gain.
+
+Building it met these failures:
+
+- With an lvt 2/2 Mkx the body effect and a W/L of 1 gave it 0.73 V of vgs,
+  so x sat at 1.32 V at fs, 105 C, 1.62 V, where Mpy leaves saturation (design
+  review RM1). Mkx is now lvt 8/1, which holds x at 0.82 to 1.16 V, and the
+  integrator's cascodes are regular-vt devices so that x keeps room down to
+  about 0.5 V.
+- The first clamp on x, an lvt PMOS pair at 4/1 in moderate inversion, leaked
+  1.24 uA at fs, 105 C, 1.62 V and put the centre 52 mV off. The clamp is now a
+  weak-inversion reference (Mxr, 64/2) and clamp (Mxc, 32/2) set from a copy of
+  Mkx and Rkx, and leaks at most 0.22 uA with 3 % strong sinks. Its feed leaves
+  saturation at 1.62 V, where its current falls from 9.5 to about 8 uA, which
+  was accepted because Mpy's own range ends near the same level there.
+- The clamp did not remove the common-mode dip after a release from both
+  outputs held at the supply (RM3). With x held by a source at its operating
+  point the dip was the same (0.069 V at tt) and the overshoot gone, so the dip
+  comes from the first stage, whose outputs slew back from the supply while
+  the sinks are near triode, and the overshoot from x integrating down during
+  the dip. Limiting the integrating current at large error, or the first
+  stage's rise, was not tried. The normal enable from reset stays within 0.515
+  and 0.880 V at tt, ss_hot and ff_hot_low.
+- The stability deck first masked the phase below unity gain with +1000
+  degrees, but the differential loops' unwrapped phase reaches -1254 degrees at
+  10 GHz, so both were called conditionally stable. The mask is now 1e6.
+- With the centre held exactly at vpcm, the old level shift gave an output
+  common mode of 0.764 V at ff_hot_low (RM4). The level shift is now 25 string
+  units, which puts it at 0.786 to 0.825 V at the operating points of the ten
+  cases.
+
 Gain and offset benches still settling in their windows
 -------------------------------------------------------
 
