@@ -112,13 +112,13 @@ C {devices/lab_pin.sym} 1420 770 0 1 {name=l65 sig_type=std_logic lab=xnb}
 C {devices/lab_pin.sym} 1380 800 0 0 {name=l66 sig_type=std_logic lab=ncas}
 C {devices/lab_pin.sym} 1420 830 0 1 {name=l67 sig_type=std_logic lab=fb}
 C {devices/lab_pin.sym} 1420 800 0 1 {name=l68 sig_type=std_logic lab=vss}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 960 0 0 {name=Mpca W=200 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 0 960 0 0 {name=Mpca W=400 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 20 990 0 1 {name=l69 sig_type=std_logic lab=o1a}
 C {devices/lab_pin.sym} -20 960 0 0 {name=l70 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 20 930 0 1 {name=l71 sig_type=std_logic lab=pa}
 C {devices/lab_pin.sym} 20 960 0 1 {name=l72 sig_type=std_logic lab=vdd}
-T {pmos cascode: 800 um2 for 0.39 mV of pair sigma, since its mismatch sees only the loads' 0.6 Mohm at ss_hot; W/L = 50 keeps it 82 mV over vdsat there (200/2 left the common-mode loop's margin undefined at ss_cold)} 130 940 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 960 0 0 {name=Mpcb W=200 L=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
+T {pmos cascode, unchopped: 1600 um2 for 0.27 mV of pair sigma; W/L = 100 takes 35 mV off its vsg at ss_cold and hands most of it to the loads, whose output resistance rises from 0.28 to 0.44 Mohm, so a threshold shift moves 0.67 times the current it did at 200/4; 70 mV over vdsat at ss_hot, 1.62 V. Two fingers share one drain, so the first-stage outputs keep the junction of 200/4; one finger cost 1 to 3 deg of common-mode margin at 105 C} 130 940 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 960 0 0 {name=Mpcb W=400 L=4 nf=2 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 990 0 1 {name=l73 sig_type=std_logic lab=o1b}
 C {devices/lab_pin.sym} 680 960 0 0 {name=l74 sig_type=std_logic lab=pcas}
 C {devices/lab_pin.sym} 720 930 0 1 {name=l75 sig_type=std_logic lab=pb}
@@ -150,7 +150,7 @@ C {devices/lab_pin.sym} 20 1310 0 1 {name=l93 sig_type=std_logic lab=la}
 C {devices/lab_pin.sym} -20 1280 0 0 {name=l94 sig_type=std_logic lab=pbias}
 C {devices/lab_pin.sym} 20 1250 0 1 {name=l95 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 20 1280 0 1 {name=l96 sig_type=std_logic lab=vdd}
-T {25 uA load, 2.5 x the unit; L = 8 and 0.4 to 0.5 V across it (pcas), so the cascode's source sees 0.66 Mohm at ss_cold to 1.4 Mohm at ss_hot} 130 1260 0 0 0.2 0.2 {}
+T {25 uA load, 2.5 x the unit; L = 8 opens the kit's longest bin (8 to 20 um), whose output conductance does not fall with L, so only the voltage across it raises its resistance: 0.34 V and 0.44 Mohm at ss_cold, 0.47 V and 0.94 Mohm at ss_hot (1.62 V)} 130 1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 700 1280 0 0 {name=Mlb W=80 L=8 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
 C {devices/lab_pin.sym} 720 1310 0 1 {name=l97 sig_type=std_logic lab=lb}
 C {devices/lab_pin.sym} 680 1280 0 0 {name=l98 sig_type=std_logic lab=pbias}
