@@ -437,6 +437,35 @@ Building it met these failures:
   units, which puts it at 0.786 to 0.825 V at the operating points of the ten
   cases.
 
+Wider PMOS cascodes for the offset at ss_cold
+---------------------------------------------
+
+The offset row at ss_cold read -30.8 to +42.4 uV at gain 400 on the new bias
+(signoff sim offset at ss_cold, 10 samples, schematic with the extracted core),
+so it passed or failed with the mismatch draw. The PMOS cascodes move their
+sources, the chopper B node over the loads, by their threshold mismatch, and
+the loads turn that into an unchopped current through their output
+conductance, which is largest at ss_cold. Longer loads do not help in this
+kit: L = 8 and 16 fall in one model bin of the lvt PMOS whose output
+conductance does not depend on L (3.59 against 3.54 uS at ss_cold). The load's
+conductance does fall with the voltage across it, 3.6 uS at 0.305 V and 1.9 uS
+at 0.35 V. The cascodes are now 400/4 in two fingers, which lowers their vsg by
+35 mV and leaves the loads 0.336 V (2.28 uS), and halves their mismatch
+variance. The cascode's sensitivity at ss_cold fell from 13.0 to 8.7 uV per mV
+and its term from 21.2 to 10.1 uV at 3 sigma. One finger cost 3 degrees of
+common-mode margin at ss_hot through the doubled drain junction at the
+first-stage outputs; two fingers sharing a drain restored it. The worst
+saturation margin of the first stage stays at 52.1 mV (``make margins``).
+
+Removing the chopper switches' mismatch from single samples at ss_cold moved
+them by up to 25.5 uV, so at ss_cold the chopper A and B switches carry more
+of the offset than the cascodes: a 2 mV gate shift moves the residual by 0.7
+to 1.2 uV per mV a switch there, against about 0.03 at tt, where the budget is
+taken. Their low overdrive when cold is the likely cause. With the new
+common-mode loop and the wider cascodes the row reads -21.1 to +31.5 uV at gain
+400 and -21.5 to +34.0 uV at gain 100 at ss_cold (same bench, commit
+d65ceef).
+
 Gain and offset benches still settling in their windows
 -------------------------------------------------------
 
