@@ -513,6 +513,26 @@ outputs, since the offset, gain and bandwidth benches spend their first 6 to
 The clean-clone run at commit c5fbe90, with the same benches, took 167.5 CPU
 minutes. The item is open.
 
+With the balanced reset the benches were shortened (gain 29 us, bandwidth
+25.5 us, function 21 us, start-up 24 us, supply 5 us, offset 12.06 us) and
+every transient bench now steps at most 2 ns, which took 10 to 16 % off each
+run at tt. The crossings then became rows, and the clean-clone run at commit
+510b819 took 252.2 CPU minutes and 2317 s on 8 cores with every row met
+(README, run C). Its largest parts were the offset bench (67.7 minutes over
+40 runs), linearity (55.8 over 4 runs) and start-up (26.0); the crossings'
+function and gain rows added 31.9. Each run took about 1.5 times as long with
+8 runs at once as alone, so the figure also depends on how many run together.
+Two attempts to shorten the offset bench did not hold: with the gain-400
+window 4.25 us after the release in place of 7.75 us, single samples at
+ss_cold moved by up to 3.5 uV against a bench with the window 11.75 us after
+the release (before the new common-mode loop), and by up to 2.7 uV with it,
+against under 0.8 uV for the present bench (``make offset-settling``). A sine
+clock of the same frequency removed the clock's breakpoints and cut the
+function bench by 38 %, but the sequencer then saw its edges only at the next
+time point, which moved the field read back by 0.17 % with the step, so it
+was not kept. The linearity bench's points keep the 7 loop time constants of
+design review DR10. The item stays open.
+
 Offset budget copies stopped at the extraction of gm_core
 ---------------------------------------------------------
 

@@ -386,7 +386,13 @@ crossings of the ranges. Its findings and their answers:
        none printed at ss, 105 C, 1.98 V, and a common mode that swung from
        rail to rail on enable.
      - serious
-     - COMMON_MODE_FIX
+     - One loop sensed at the string's centre: a degenerated PMOS pair with a
+       proportional output and an integrating one into the sinks' gate
+       node, common-mode Miller capacitors driven from a follower of the
+       centre, and a replica of GM2 on its tail that makes the sinks follow
+       GM2's current. The trim and both clamps are gone. The loop crosses
+       over where the output stage rolls off, so its margin is a ratio of
+       capacitors (design notes, One common-mode loop).
      - Row stability_cm at the four corners and the six crossings; the
        start-up bench's common-mode excursion after release.
    * - RV10
@@ -420,7 +426,11 @@ crossings of the ranges. Its findings and their answers:
    * - RV13
      - CI took 184.7 CPU minutes, over the 180 that a 2-core machine allows.
      - minor
-     - CI_FIX
+     - Not met. The balanced start let the transient benches be shortened,
+       and every transient bench steps at most 2 ns, but the crossings' rows
+       came in: the clean-clone run at commit 510b819 took 252.2 CPU minutes
+       and 2317 s on 8 cores. Open in signoff/pending (design notes, CI over
+       its CPU budget).
      - The clean-clone run's CPU time in the README.
    * - RV14
      - gm_core's Gm1/Gm2 row at 1 kHz is exactly 0 on a capacitance-only
@@ -430,6 +440,85 @@ crossings of the ranges. Its findings and their answers:
        extracted coupling acts.
      - Row ratio_4mhz of signoff/gm_core.toml: -0.0008 to -0.0003 % over the
        corners and supplies of ``make dr8``.
+
+Review of the common-mode loop's plan
+-------------------------------------
+
+The plan of the one common-mode loop was read against the specification by a
+reviewer with no part in it, who simulated its prototype on the present bias
+at the corners, the crossings and fs, 105 C, 1.62 V. Its margin was 94.6 to
+103.7 degrees everywhere, with the faults below. Figures in the last column
+are from ``signoff sim`` on the built loop at commit 4f88c50 (schematic with
+the extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - RM1
+     - The integrator's node x could not rise above about 1.40 V at 1.62 V,
+       105 C before Mpy left saturation: with 3 % strong sinks at fs, 105 C,
+       1.62 V the centre sat 45.6 mV above vpcm.
+     - minor
+     - Mkx lvt 8/1, which puts x at 0.82 to 1.16 V, and a clamp on x set
+       from a copy of Mkx and Rkx.
+     - Operating points: Mpy keeps 226 mV over vdsat at fs and 358 mV at
+       ss, 105 C, 1.62 V with strong sinks; the centre is +7.4 mV off there.
+   * - RM2
+     - The replica pair Mra/Mrb 37 mV in triode at fs, 105 C, 1.62 V.
+     - minor
+     - Mrd and Mre 16/2.
+     - Operating points: 84 mV over vdsat there.
+   * - RM3
+     - Release from both outputs held at the supply: the common mode fell to
+       34 mV and overshot to 1.06 V, because x wound up during the hold.
+     - minor
+     - Partly fixed. The clamp holds x at 1.45 V during the hold, but a run
+       with x held at its operating point shows the same dip: after release
+       the first stage's outputs slew back from the supply while the sinks
+       are near triode, and x integrates down during the dip, which makes
+       the overshoot. Three attempts are recorded in the design notes.
+     - Start-up bench, release_low_v and release_high_v: 0.056 to 0.109 V and
+       0.81 to 1.03 V at tt, ss_hot, ss_cold and ff_hot_low, 0.037 to 0.102 V
+       and 0.92 to 1.09 V at the six crossings (``make crossings``). The enable
+       transient stays within 0.515 to 0.880 V. Open in signoff/pending.
+   * - RM4
+     - Output common mode 0.764 V at ff_hot_low with the centre held at vpcm.
+     - minor
+     - A level shift of 25 string units.
+     - Row vcm: 0.782 to 0.811 V in the function runs at tt, ss_hot and
+       ff_hot_low, 0.786 to 0.825 V at the operating points of all ten cases.
+   * - RM5
+     - The prototype's margin script dropped DR9's gate on the operating
+       point's output difference.
+     - minor
+     - The margins are read in the stability deck, which prints 0 with its
+       reason when the difference is 40 mV or more.
+     - tests/test_stability_margins.py on synthetic loops.
+   * - RM6
+     - A conditionally stable loop (phase past -180 degrees while the gain is
+       above one) got a margin and no note.
+     - minor
+     - The deck prints each loop's least phase above unity gain and a margin
+       of 0, with its reason, when that phase passes -180 degrees.
+     - Common mode: least phase -158.6 to -165.9 degrees at the ten cases;
+       the synthetic-loop tests.
+   * - RM7
+     - The prototype's variant script ran ngspice twice.
+     - minor
+     - The prototype's scripts did not enter the product.
+     - None needed.
+   * - RM8
+     - The plan's figures came from the earlier bias.
+     - minor
+     - Every figure of the built loop is from its own runs.
+     - Row stability_cm: 100.0, 100.7, 102.4 and 100.7 degrees at tt,
+       ss_hot, ss_cold and ff_cold, and 95.3 to 104.1 at the crossings.
 
 Recorded runs
 -------------
@@ -493,14 +582,23 @@ ran.
      - start-up with 10 samples at ss_cold and ff_cold
      - 3.35 to 5.02 us (commit f3f58c2)
    * - ``make crossings``
-     - each block's shortest bench at six crossings of the ranges
-     - gain 376.7 at ss, 105 C, 1.98 V; common-mode margin 22.6 to 58.5
-       degrees at three crossings; the rest held (commit f3f58c2)
+     - start-up and offset (mismatch off) at the six crossings; their other
+       benches are rows of signoff/crossings.toml
+     - start-up 3.96 to 5.77 us, offset 5.6 to 7.4 uV (commit 510b819)
+   * - ``make margins``
+     - saturation margin of every first-stage sink, cascode and load at 1.62
+       and 1.98 V, 105 and -40 C
+     - worst 52.1 mV, Mn2a at ff_hot_low, 1.98 V (commit 510b819)
+   * - ``make dr12``
+     - start-up from both outputs at the supply with both common-mode sinks
+       3 % strong, at ss_cold, ss_hot and ff_hot_low
+     - settled after 4.25, 5.79 and 4.60 us, so the held state does not
+       persist (commit 4f88c50)
    * - ``signoff run`` (clean-clone ``.ci/run``)
-     - every row at the four corners, offset over 10 mismatch samples, the
-       model, logic and flow rows and the three planted faults
-     - every row met and every fault caught, SIGNOFF PASS (commit 9eb0079,
-       and again at commit 989c765 with the gain bench's 4-period window)
+     - every row at the four corners and the six crossings, offset over 10
+       mismatch samples, the model, logic and flow rows and the planted faults
+     - every row met and every fault caught, SIGNOFF PASS for all four
+       configurations (commit 510b819, 252.2 CPU minutes)
 
 The records dr1 to dr6 above are of the circuit at the commits they name; the
 later rows are of the present circuit. Records made after the first cut are

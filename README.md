@@ -33,7 +33,7 @@ drives 10 pF per side near 0.8 V of common mode.
 | gm_core | xschem/gm_core.sch, layout/gm_core.tcl | GM1 and GM2, source-degenerated PMOS pairs, one tail each; drawn common-centroid |
 | chop_fb | xschem/chop_fb.sch | GM2's input chopper and range selection |
 | fold_cascode | xschem/fold_cascode.sch | folded cascode: chopper A between an inner and an outer NMOS cascode, chopper B at the PMOS cascode sources |
-| out_stage | xschem/out_stage.sch | class-A outputs, Miller compensation, common-mode feedback |
+| out_stage | xschem/out_stage.sch | class-A outputs, Miller compensation, one common-mode loop sensed at the string's centre |
 | rstring | xschem/rstring.sch, layout/rstring.tcl | RF/RG string of 1 kohm units, half sinks swapped on chop_out; drawn common-centroid |
 | sequencer | rtl/sequencer.sv | spinning and chopping phases from the 64 MHz clock |
 | top level | spice/hall_fe.spice | `hall_core_open` (analog, both loops open), `hall_core` (the same with its loops closed) and `hall_fe` (with the sequencer's co-simulation view) |
@@ -52,59 +52,82 @@ drives 10 pF per side near 0.8 V of common mode.
 
 ## Results
 
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | View, run | Status |
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | View | Status |
 |---|---|---|---|---|---|---|---|
-| Field read back at +/-10 mT, gain 400 | 9 to 11 mT | 10.21 | 10.10 | 10.19 | 10.19 | extracted core, N | met |
-| Output common mode (project row) | 0.75 to 0.85 V | 0.817 | 0.804 | 0.789 | 0.811 | extracted core, N | met |
-| Gain, gain 400 | 392 to 408 | 402.3 | 400.4 | 403.0 | 402.2 | extracted core, N | met |
-| Gain, gain 100 | 98 to 102 | 100.73 | 100.88 | 100.87 | 100.60 | extracted core, N | met |
-| Residual offset, mean +/- 3 sigma of 10 samples, gain 400 | +/-40 uV | -15.5 to +26.1 | -23.4 to +35.4 | -30.2 to +38.7 | -15.0 to +25.5 | extracted core, N | met |
-| Residual offset, mean +/- 3 sigma of 10 samples, gain 100 | +/-40 uV | -17.3 to +26.1 | -23.9 to +35.1 | -23.6 to +34.0 | -17.3 to +25.4 | extracted core, N | met |
-| Bandwidth, gain 400 | at least 100 kHz | 147.9 | 105.5 | 145.8 | 199.3 | extracted core, N | met |
-| Bandwidth, gain 100 | at least 400 kHz | 691 | 481 | 660 | 941 | extracted core, N | met |
-| Nonlinearity, gain 400 | at most 0.5 %FS | 0.018 | 0.028 | 0.016 | 0.035 | extracted core, N | met |
-| Nonlinearity, gain 100 | at most 0.5 %FS | 0.007 | 0.027 | 0.006 | 0.010 | extracted core, N | met |
-| Input noise at 4 MHz, gain 400 (estimate from .noise, unchopped, one phase) | at most 30 nV/rtHz | 23.0 | 27.8 | 19.0 | 18.9 | extracted core, N | met |
-| Input noise at 4 MHz, gain 100 (estimate from .noise, unchopped, one phase) | at most 30 nV/rtHz | 23.0 | 27.8 | 19.0 | 18.9 | extracted core, N | met |
-| Supply current | at most 2.2 mA | 1.510 |  |  |  | extracted core, N | met |
-| Phase margin, gain 400 | at least 60 deg | 86.9 | 87.3 | 87.6 | 86.7 | extracted core, N | met |
-| Phase margin, gain 100 | at least 60 deg | 77.8 | 79.0 | 80.3 | 77.0 | extracted core, N | met |
-| Phase margin, common mode | at least 60 deg | 92.1 | 89.3 | 114.0 | 104.8 | extracted core, N | met |
-| Plate current against 40 x iref (project row) | +/-1 % | +0.26 | +0.61 | +0.32 | -0.42 | extracted core, N | met |
-| Start-up, from 0 V and from both outputs at the supply | at most 25 us | 4.65 | 6.25 | 4.63 | 3.42 | extracted core, N | met |
-| Start-up with mismatch, 10 samples (project record, make startup-mismatch) | at most 25 us | | | 4.48 to 5.02 | 3.35 to 4.02 | extracted core, I | met |
-| Model gain against the transistors, gain 400 | +/-1 % | +0.18 | +0.43 | +0.03 | +0.13 | model and extracted core, N | met |
-| Model gain against the transistors, gain 100 | +/-1 % | +0.07 | +0.14 | -0.04 | +0.07 | model and extracted core, N | met |
-| Sequencer bench around the model, failed checks | 0 | 0 |  |  |  | Icarus, N | met |
-| Sequencer reset test, unknown outputs | 0 | 0 |  |  |  | Icarus, N | met |
-| Routed sequencer, worst setup slack, slow and fast, 5 % derate | at least 0 ns | 0.686 |  |  |  | OpenROAD flow, N | met |
-| Routed sequencer, worst hold slack | at least 0 ns | 0.166 |  |  |  | OpenROAD flow, N | met |
-| Routed sequencer, routing and DRC violations | 0 | 0 |  |  |  | OpenROAD flow, N | met |
-| Residual offset, stretch (+/-20 uV), both gains | +/-20 uV | | | | | extracted core, N | missed (stretch row), -30.2 to +38.7 uV at the worst |
-| Output ripple, stretch | at most 150 mV | | | | | extracted core, N | missed (stretch row), up to 334 mV (ff_cold, one sample) |
+| Field read back at +/-10 mT, gain 400, tt | 9 to 11 mT | 10.19 |  |  |  | extracted core, C | met |
+| Field read back at +/-10 mT, gain 400 | 9 to 11 mT | 10.19 | 10.09 | 10.13 | 10.22 | extracted core, C | met |
+| Output common mode (project row) | 0.75 to 0.85 V | 0.811 | 0.803 | 0.807 | 0.814 | extracted core, C | met |
+| Enable: en rise to output within 4 mV at +10 mT (project row) | at most 10 us | 4.38 | 6.55 | 4.93 | 3.33 | extracted core, C | met |
+| Gain, gain 400 | 392 to 408 | 402.8 | 400.9 | 403.0 | 402.4 | extracted core, C | met |
+| Gain, gain 100 | 98 to 102 | 100.8 | 100.9 | 100.8 | 100.6 | extracted core, C | met |
+| Residual offset, mean +/- 3 sigma of 10 samples, gain 400 | +/-40 uV | -10.9 to +21.0 | -17.8 to +21.3 | -21.1 to +31.5 | -5.8 to +15.9 | extracted core, C | met |
+| Residual offset, mean +/- 3 sigma of 10 samples, gain 100 | +/-40 uV | -17.0 to +27.8 | -21.2 to +26.4 | -21.5 to +34.0 | -12.3 to +22.5 | extracted core, C | met |
+| Bandwidth, gain 400 (kHz) | at least 100 kHz | 146.3 | 107.6 | 146.4 | 196.6 | extracted core, C | met |
+| Bandwidth, gain 100 (kHz) | at least 400 kHz | 689.2 | 495.8 | 668.1 | 946.3 | extracted core, C | met |
+| Nonlinearity, gain 400 (%FS) | at most 0.5 %FS | 0.0124 | 0.0292 | 0.000938 | 0.0269 | extracted core, C | met |
+| Nonlinearity, gain 100 (%FS) | at most 0.5 %FS | 0.00679 | 0.0125 | 0.00808 | 0.0129 | extracted core, C | met |
+| Input noise at 4 MHz, gain 400 (estimate from .noise, unchopped, one phase) | at most 30 nV/rtHz | 23.00 | 27.94 | 19.06 | 18.87 | extracted core, C | met |
+| Input noise at 4 MHz, gain 100 (same estimate) | at most 30 nV/rtHz | 22.99 | 27.93 | 19.06 | 18.87 | extracted core, C | met |
+| Noise bench closed-loop gain, gain 400 (project row) | 380 to 420 | 400.2 | 399.9 | 400.0 | 400.2 | extracted core, C | met |
+| Noise bench closed-loop gain, gain 100 (project row) | 95 to 105 | 100.1 | 100.1 | 100.0 | 100.0 | extracted core, C | met |
+| Supply current (mA) | at most 2.2 mA | 1.54 |  |  |  | extracted core, C | met |
+| Phase margin, gain 400 (deg) | at least 60 | 86.85 | 87.17 | 87.53 | 86.56 | extracted core, C | met |
+| Phase margin, gain 100 (deg) | at least 60 | 77.58 | 78.50 | 80.09 | 76.49 | extracted core, C | met |
+| Phase margin, common mode (deg) | at least 60 | 99.87 | 100.6 | 102.2 | 100.6 | extracted core, C | met |
+| Stability bench closed-loop gain, gain 400 (project row) | 380 to 420 | 400.2 | 399.9 | 400.0 | 400.2 | extracted core, C | met |
+| Stability bench closed-loop gain, gain 100 (project row) | 95 to 105 | 100.1 | 100.1 | 100.0 | 100.1 | extracted core, C | met |
+| Plate current against 40 x iref, % (project row) | +/-1 % | -0.167 | -0.197 | -0.295 | -0.144 | extracted core, C | met |
+| Start-up from the supply ramp's end, from 0 V and from both outputs at the supply (us) | at most 25 us | 4.24 | 5.73 | 4.08 | 2.89 | extracted core, C | met |
+| Model gain against the transistors, gain 400 (%) | +/-1 % | 0.0806 | 0.4 | 0.0291 | 0.122 | model and extracted core, C | met |
+| Model gain against the transistors, gain 100 (%) | +/-1 % | 0.019 | 0.114 | -0.00178 | 0.0604 | model and extracted core, C | met |
+| Sequencer bench around the model, failed checks | 0 | 0 |  |  |  | Icarus, C | met |
+| Sequencer reset test, unknown outputs | 0 | 0 |  |  |  | Icarus, C | met |
+| Routed sequencer, worst setup slack, slow and fast, 5 % derate (ns) | at least 0 | 0.457 |  |  |  | OpenROAD flow, C | met |
+| Routed sequencer, worst hold slack (ns) | at least 0 | 0.141 |  |  |  | OpenROAD flow, C | met |
+| Routed sequencer, routing and DRC violations | 0 | 0 |  |  |  | OpenROAD flow, C | met |
+| Residual offset, stretch, gain 400 | +/-20 uV | -10.9 to +21.0 | -17.8 to +21.3 | -21.1 to +31.5 | -5.8 to +15.9 | extracted core, C | missed (stretch row) |
+| Residual offset, stretch, gain 100 | +/-20 uV | -17.0 to +27.8 | -21.2 to +26.4 | -21.5 to +34.0 | -12.3 to +22.5 | extracted core, C | missed (stretch row) |
+| Output ripple, peak to peak over 10 samples, stretch (mV) | at most 150 mV | 13 to 140 | 9 to 92 | 16 to 170 | 20 to 206 | extracted core, C | missed (stretch row) |
 
-Runs: N, the clean-clone run of `.ci/run` at commit 989c765 on 8 cores with
-an empty HOME, which ended with SIGNOFF PASS for hall_fe, gm_core and rstring
-and exited 0. Its offset figures are those of `make offset-samples` at commit
-2589323 (runs/offset_samples.csv, the per-sample figures that the datasheet
-plots), with the same bench. I, `make startup-mismatch` at commit f3f58c2
-(runs/startup_mismatch.txt). The extracted core is gm_core and rstring from
-their layouts (capacitance only, reduced view); the rest is schematic with
-estimated wire loads. The model rows compare the real-number model with a
-transistor run of the same bench. The gain bench averages the last 4 chopping
-periods of each field level since run N's predecessor K (commit 9eb0079),
-whose 16-period window read 401.6, 397.0, 402.3 and 402.1 at gain 400 because
-the levels had not settled (Design notes, Gain and offset benches still
-settling in their windows).
+The crossings of the ranges are the corners of signoff/crossings.toml (kind
+models, the same cells and benches through one include): ff_hot_low (ff,
+105 C, 1.62 V, resistors and capacitors low), ss_hot_high (ss, 105 C, 1.98 V,
+high), ss_hot_passives_low (ss, 105 C, 1.62 V, low), ff_cold_passives_high (ff,
+-40 C, 1.98 V, high), sf and fs (27 C, 1.8 V).
+
+| Row | Limit | ff_hot_low | ss_hot_high | ss_hot_passives_low | ff_cold_passives_high | sf | fs | View | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| Field read back at +/-10 mT, gain 400 | 9 to 11 mT | 10.14 | 10.20 | 10.11 | 10.24 | 10.19 | 10.18 | extracted core, C | met |
+| Output common mode (project row) | 0.75 to 0.85 V | 0.782 | 0.812 | 0.786 | 0.821 | 0.813 | 0.787 | extracted core, C | met |
+| Enable: en rise to output within 4 mV at +10 mT (project row) | at most 10 us | 5.00 | 6.32 | 4.91 | 4.83 | 3.93 | 5.07 | extracted core, C | met |
+| Gain, gain 400 | 392 to 408 | 401.8 | 401.4 | 402.3 | 402.7 | 402.6 | 402.8 | extracted core, C | met |
+| Gain, gain 100 | 98 to 102 | 100.8 | 100.9 | 100.9 | 100.7 | 100.7 | 100.8 | extracted core, C | met |
+| Phase margin, gain 400 (deg) | at least 60 | 86.34 | 87.14 | 86.14 | 87.56 | 86.82 | 86.96 | extracted core, C | met |
+| Phase margin, gain 100 (deg) | at least 60 | 75.55 | 78.61 | 74.76 | 80.26 | 77.44 | 78.00 | extracted core, C | met |
+| Phase margin, common mode (deg) | at least 60 | 102.6 | 98.92 | 103.8 | 95.14 | 100.3 | 99.79 | extracted core, C | met |
+| Stability bench closed-loop gain, gain 400 (project row) | 380 to 420 | 400.2 | 400.4 | 400.2 | 400.1 | 400.2 | 400.2 | extracted core, C | met |
+| Stability bench closed-loop gain, gain 100 (project row) | 95 to 105 | 100.1 | 100.1 | 100.2 | 100.0 | 100.1 | 100.1 | extracted core, C | met |
+| Plate current against 40 x iref, % (project row) | +/-1 % | 0.068 | -0.0699 | -0.263 | -0.0759 | -0.208 | -0.0822 | extracted core, C | met |
+
+Run C is the clean-clone run of `.ci/run` at commit 510b819 on 8 cores with an
+empty HOME, which ended with SIGNOFF PASS for crossings, gm_core, hall_fe and
+rstring and exited 0. The extracted core is gm_core and rstring from their
+layouts (capacitance only, reduced view); the rest is schematic with estimated
+wire loads. The model rows compare the real-number model with a transistor run
+of the same bench. The offset and start-up benches at the crossings are kept
+in `make crossings` (runs/crossings.txt), the start-up with 10 mismatch samples
+in `make startup-mismatch` (runs/startup_mismatch.txt, commit f3f58c2, before
+the present common-mode loop).
 
 The four sign-off corners are tt (1.8 V, 27 C), ss_hot (1.62 V, 105 C, high resistors and
 capacitors), ss_cold (1.62 V, -40 C, high) and ff_cold (1.98 V, -40 C, low).
 gm_core and rstring are simulated from their drawn layouts (extracted,
 capacitance only, in the reduced view described below); every other cell is
 its schematic with junction areas and estimated wire loads. Every row of the
-specification is built and met; the items still open (crossings beyond the
-four corners, the plate current over the supply, two offset terms of the
-budget and the sequencer's entry to reset) are listed, with their figures, in
+specification is built and met at the four corners, and the rows of
+signoff/crossings.toml at the six crossings; the items still open (two offset
+terms of the budget, the common-mode dip after a release from both outputs
+held at the supply, and CI's CPU time) are listed, with their figures, in
 `signoff/pending`. The datasheet (doc/datasheet.rst) gives the same figures as
 a reference manual.
 
@@ -112,29 +135,31 @@ The first stage keeps two current choppers at low-impedance nodes. Chopper A
 sits between an inner NMOS cascode, which it chops, and an outer one, whose
 source sees the inner cascode's output resistance of a few megohm, and chopper
 B sits at the PMOS cascode sources over long loads. The residual offset rows
-are met at all four corners (run L). The design notes (Design notes, sections
+are met at all four corners (run C). The design notes (Design notes, sections
 from Unchopped cascodes set the residual offset on) give the steps, the
 attempts and the operating points behind them.
 
-The transient benches run with a 1 ns maximum step, KLU and `set xtrtol=7` (the
-XSPICE devices otherwise force trtol to 1), which cut the function bench from
-3,800 to 2,474 time points per simulated microsecond (`make speed`,
-runs/speed.txt) and moved no figure at tt by more than 1.8% of its limit window
-(runs/speed_check.txt). The drawn cells are simulated from a reduced view of
-Magic's extraction (`make reduced`, tools/reduce_extraction.py): coupling
-capacitors under 10 fF go to ground at both ends and shorted dummies are
-dropped, which took the supply bench from 223 to 134 CPU seconds (116 with the
-schematics) at the same supply current. The last clean-clone run of `.ci/run`,
-at commit fc54704 on 8 cores with an empty HOME, exited 0 with SIGNOFF PASS for
-all three configurations after 1599 s of wall time and 178.8 CPU minutes
-(176.0 user, 2.7 system); the run before it, at
-commit c5fbe90, did the same after 1559 s of wall time and 167.5 CPU minutes (165.0 user, 2.5
-system, from the shell's `times`, which `.ci/run` prints at its end). Run N
-itself took 1778 s and 198.9 CPU minutes, and run K (9eb0079) 1637 s and 179.3,
-with nearly the same benches on the same machine; unchanged benches ran 15 to
-29 % longer in run N than in run K, so the machine's speed moves the figure by
-more than the margin, and the item stays open in `signoff/pending`. On a
-2-core machine 199 CPU minutes is about 100 minutes, within CI's 120.
+The transient benches run with a 2 ns maximum step, KLU and `set xtrtol=7`
+(the XSPICE devices otherwise force trtol to 1). Against 1 ns the 2 ns step
+moved no figure at tt by more than 0.12 % of its value (function, gain,
+bandwidth, start-up and supply, `signoff sim` at commit b74693e), the
+nonlinearity at gain 400 from 0.0143 to 0.0131 %FS against 0.5,
+and no offset of 10 samples at ss_cold by more than 0.06 uV
+(runs/offset_step.txt), and took 10 to 16 % off each run. The drawn cells are
+simulated from a reduced view of Magic's extraction (`make reduced`,
+tools/reduce_extraction.py): coupling capacitors under 10 fF go to ground at
+both ends and shorted dummies are dropped.
+
+Run C took 2317 s of wall time and 252.2 CPU minutes (248.8 user, 3.5
+system, from the shell's `times`, which `.ci/run` prints at its end), over
+the 180 CPU minutes that CI's 120 minutes allow on 2 cores and the 150 that
+the design review asks for. Measured from each run's folder times in run C,
+the offset bench took 67.7 minutes (40 runs), linearity 55.8 (4 runs),
+start-up 26.0, the crossings' gain and function rows 19.1 and 12.8, and the
+corners' gain, bandwidth and function 15.6, 13.8 and 10.1. With 8 runs at once
+each run took about 1.5 times as long as alone (an offset run 102 s against 62
+to 69 s). The item stays open in `signoff/pending` (design notes, CI over its
+CPU budget).
 
 The stability bench breaks the loops of `hall_core_open`, the netlist from
 which `hall_core` is made by joining GM2's inputs to chop_fb's outputs and the
@@ -195,11 +220,15 @@ layout`). `make flow` takes the sequencer through the OpenROAD flow
 results are described in the document Layout of gm_core and rstring.
 
 The design-review runs are `make dr1` to `make dr6`, `make dr8` (common
-modes, Gm1/Gm2 and plate current over the supply) and `make dr10` (linearity at
-two point lengths). `make offset-budget` records the offset budget by
+modes, Gm1/Gm2 and plate current over the supply), `make dr10` (linearity at
+two point lengths), `make dr12` (start-up from both outputs at the supply
+with both common-mode sinks 3 % strong) and `make margins` (saturation margin
+of every first-stage sink, cascode and load at 1.62 and 1.98 V, 105 and
+-40 C). `make offset-budget` records the offset budget by
 sensitivity, `make startup-mismatch` the start-up from both outputs at the
-supply with 10 mismatch samples at ss_cold and ff_cold, `make crossings` each
-block's shortest bench at the crossings of the ranges, and `make speed` the
+supply with 10 mismatch samples at ss_cold and ff_cold, `make crossings` the
+start-up and offset benches at the six crossings of the ranges (whose shorter
+benches are rows of signoff/crossings.toml), and `make speed` the
 simulator's speed. These runs are too long for CI; each writes its record under
 `runs/`, failures included.
 
@@ -212,7 +241,8 @@ model's gain against the transistors' in both ranges. `make model-params`
 writes the parameters at tt into `tests/cases/model_params_tt.txt`, which the
 logic bench and the records below use. The datasheet is doc/datasheet.rst;
 `make offset-samples` records the offset of 10 mismatch samples at each
-corner, `make offset-settling` the ss_cold offset with 4 us more of settling,
+corner, `make offset-settling` the ss_cold offset against a bench whose
+windows lie twice as far from the release and the range change,
 and `make datasheet-plots` draws the datasheet's plots from the records under
 `runs/`.
 
