@@ -20,6 +20,16 @@ currents, so the Hall signal returns to DC and the plate and amplifier offsets
 leave as triangular ripple at 4 MHz. The gain is Av = (Gm1/Gm2)(1 + 2RF/RG)
 with GM1 and GM2 identical and drawn as one common-centroid array.
 
+The output common mode is set by one loop that holds the string's centre at
+vpcm, the plate's sense common mode, so the outputs sit at about twice vpcm
+after a level shift in the string. A degenerated PMOS pair drives the
+common-mode sinks of the first stage directly and through an integrator, and
+common-mode Miller capacitors driven from a follower of the centre make the
+loop cross over where the output stage rolls off, so its phase margin does not
+depend on the resistor and capacitor corners. In reset the loop stays closed
+and chopping with GM1's inputs joined, so the outputs rest balanced near the
+common mode and a start from reset needs no recovery from the rails.
+
 Block diagram
 -------------
 
@@ -186,12 +196,17 @@ which gm_core and rstring are extracted from their layouts (capacitance only,
 reduced view) and every other cell is its schematic with junction areas and
 estimated wire loads. The runs are:
 
-- N: the clean-clone run of ``.ci/run`` at commit 989c765 (``signoff run`` on
-  every configuration), which ended with SIGNOFF PASS for hall_fe, gm_core and
-  rstring;
-- L: ``make offset-samples`` at commit 2589323 (``runs/offset_samples.csv``),
-  10 fixed-seed mismatch samples at each corner with the same offset bench,
-  whose figures equal run N's and whose samples the offset plot shows.
+- C: the clean-clone run of ``.ci/run`` at commit 510b819 (``signoff run`` on
+  every configuration), which ended with SIGNOFF PASS for crossings, gm_core,
+  hall_fe and rstring.
+
+The same run holds the rows of signoff/crossings.toml at the six crossings of
+the ranges (ff, 105 C, 1.62 V and ss, 105 C, 1.62 V with low passives; ss,
+105 C, 1.98 V and ff, -40 C, 1.98 V with high passives; sf and fs at 27 C,
+1.8 V): field read back 10.11 to 10.24 mT, gain 401.4 to 402.8 and 100.7 to
+100.9, output common mode 0.782 to 0.821 V, enable 3.93 to 6.32 us, phase
+margins at least 86.1, 74.8 and 95.1 degrees (gain 400, gain 100, common
+mode) and plate current -0.26 to +0.07 %. The README gives every crossing.
 
 Offsets are referred to the plate's sense terminals. Offset rows give the mean
 plus and minus 3 sigma of the 10 samples, the form in which the specification
@@ -210,173 +225,171 @@ sets them.
      - Run
    * - Field read back at +/-10 mT, gain 400 (mT)
      - 9 to 11
-     - 10.21
-     - 10.10
      - 10.19
-     - 10.19
-     - N
+     - 10.09
+     - 10.13
+     - 10.22
+     - C
    * - Gain, gain 400
      - 392 to 408
-     - 402.3
-     - 400.4
+     - 402.8
+     - 400.9
      - 403.0
-     - 402.2
-     - N
+     - 402.4
+     - C
    * - Gain, gain 100
      - 98 to 102
-     - 100.73
-     - 100.88
-     - 100.87
-     - 100.60
-     - N
+     - 100.77
+     - 100.91
+     - 100.81
+     - 100.61
+     - C
    * - Residual offset, gain 400, mean +/- 3 sigma (uV)
      - +/-40
-     - -15.5 to +26.1
-     - -23.4 to +35.4
-     - -30.2 to +38.7
-     - -15.0 to +25.5
-     - N
+     - -10.9 to +21.0
+     - -17.8 to +21.3
+     - -21.1 to +31.5
+     - -5.8 to +15.9
+     - C
    * - Residual offset, gain 100, mean +/- 3 sigma (uV)
      - +/-40
-     - -17.3 to +26.1
-     - -23.9 to +35.1
-     - -23.6 to +34.0
-     - -17.3 to +25.4
-     - N
+     - -17.0 to +27.8
+     - -21.2 to +26.4
+     - -21.5 to +34.0
+     - -12.3 to +22.5
+     - C
    * - Output chopping ripple, largest of 10 samples (mV peak to peak)
      - stretch, at most 150
-     - 231
-     - 157
-     - 297
-     - 334
-     - N
+     - 140
+     - 92
+     - 170
+     - 206
+     - C
    * - -3 dB bandwidth, gain 400 (kHz)
      - at least 100
-     - 147.9
-     - 105.5
-     - 145.8
-     - 199.3
-     - N
+     - 146.3
+     - 107.6
+     - 146.4
+     - 196.6
+     - C
    * - -3 dB bandwidth, gain 100 (kHz)
      - at least 400
-     - 691
-     - 481
-     - 660
-     - 941
-     - N
+     - 689
+     - 496
+     - 668
+     - 946
+     - C
    * - Nonlinearity, gain 400 (%FS)
      - at most 0.5
-     - 0.018
-     - 0.028
-     - 0.016
-     - 0.035
-     - N
+     - 0.012
+     - 0.029
+     - 0.001
+     - 0.027
+     - C
    * - Nonlinearity, gain 100 (%FS)
      - at most 0.5
      - 0.007
-     - 0.027
-     - 0.006
-     - 0.010
-     - N
+     - 0.013
+     - 0.008
+     - 0.013
+     - C
    * - Input noise at 4 MHz, gain 400 (nV/rtHz), estimate from .noise, unchopped, one phase
      - at most 30
      - 23.0
-     - 27.8
-     - 19.0
+     - 27.9
+     - 19.1
      - 18.9
-     - N
+     - C
    * - Input noise at 4 MHz, gain 100 (nV/rtHz), estimate as above
      - at most 30
      - 23.0
-     - 27.8
-     - 19.0
+     - 27.9
+     - 19.1
      - 18.9
-     - N
+     - C
    * - Output common mode (V)
      - 0.75 to 0.85
-     - 0.817
-     - 0.804
-     - 0.789
      - 0.811
-     - N
+     - 0.803
+     - 0.807
+     - 0.814
+     - C
    * - Phase margin, gain 400, one static phase (deg)
      - at least 60
      - 86.9
-     - 87.3
-     - 87.6
-     - 86.7
-     - N
+     - 87.2
+     - 87.5
+     - 86.6
+     - C
    * - Phase margin, gain 100, one static phase (deg)
      - at least 60
-     - 77.8
-     - 79.0
-     - 80.3
-     - 77.0
-     - N
+     - 77.6
+     - 78.5
+     - 80.1
+     - 76.5
+     - C
    * - Phase margin, output common mode (deg)
      - at least 60
-     - 92.1
-     - 89.3
-     - 114.0
-     - 104.8
-     - N
+     - 99.9
+     - 100.6
+     - 102.2
+     - 100.6
+     - C
    * - Start-up, from the supply ramp's end (us)
      - at most 25
-     - 4.65
-     - 6.25
-     - 4.63
-     - 3.42
-     - N
+     - 4.24
+     - 5.73
+     - 4.08
+     - 2.89
+     - C
    * - Plate current against 40 x iref (%)
      - -1 to +1
-     - 0.26
-     - 0.61
-     - 0.32
-     - -0.42
-     - N
+     - -0.17
+     - -0.20
+     - -0.29
+     - -0.14
+     - C
    * - Model gain against the transistors, gain 400 (%)
      - -1 to +1
-     - 0.18
-     - 0.43
+     - 0.08
+     - 0.40
      - 0.03
-     - 0.13
-     - N
+     - 0.12
+     - C
    * - Model gain against the transistors, gain 100 (%)
      - -1 to +1
-     - 0.07
-     - 0.14
-     - -0.04
-     - 0.07
-     - N
+     - 0.02
+     - 0.11
+     - -0.00
+     - 0.06
+     - C
    * - Supply current, plate bias included (mA)
      - at most 2.2
-     - 1.510
+     - 1.537
      -
      -
      -
-     - N
+     - C
 
-The gain bench averages the last 4 chopping periods of each field level. Over
-16 periods, as in the earlier run K at commit 9eb0079, it read 401.6, 397.0,
-402.3 and 402.1 at gain 400, because the levels had not settled (design notes,
-Gain and offset benches still settling in their windows).
-
-At ss_cold the offset bench's gain-400 window still carries start-up residue: with 4 us more of settling the figure
-is -22.1 to +33.9 uV in place of -30.2 to +38.7 uV (``make offset-settling``,
-runs/offset_settling.txt).
+The offset bench releases the channel from the balanced reset with both
+outputs at the common mode and averages 4 chopping periods, 7.75 us after the
+release at gain 400. At ss_cold a bench with both windows twice as far from
+the release and the range change moves no sample by more than 0.72 uV at
+gain 400 and 0.31 uV at gain 100 (``make offset-settling`` at commit
+510b819, runs/offset_settling.txt), so the figures above are settled.
 
 The stretch rows of the specification are not met: the offset is within
-+/-20 uV at no corner (+38.7 uV at the worst, run N) and the differential
-chopping ripple reaches 334 mV peak to peak in one sample (run N) against
++/-20 uV at no corner (+34.0 uV at the worst, run C) and the differential
+chopping ripple reaches 206 mV peak to peak in one sample (run C) against
 150 mV. The ripple is the chopped offset of the plate and of the first stage,
 integrated over half a chopping period, so it grows with the sample's
 mismatch.
 
-Sequencer timing, from the routed sequencer (``make flow``, run N), has a
-worst setup slack of 0.686 ns and a worst hold slack of 0.166 ns over the slow
+Sequencer timing, from the routed sequencer (``make flow``, run C), has a
+worst setup slack of 0.457 ns and a worst hold slack of 0.141 ns over the slow
 and fast corners with a 5 % derate, and no routing or DRC violation. The
 sequencer's bench around the real-number model and its reset test in Icarus
-report no failed check and no unknown output (run N).
+report no failed check and no unknown output (run C).
 
 Real-number model
 -----------------
@@ -390,7 +403,7 @@ simulates the transistor-level blocks at the same corner (Gm1 and Gm2 of
 gm_core, the string's two ratios, the open-loop gain and gain-bandwidth of the
 core in static phase 0, the core's offset and the chopped channel). The model
 and its parameters are described in the document Real-number model. Its gain
-agrees with the transistors within 0.44 % at every corner (run N, rows above).
+agrees with the transistors within 0.40 % at every corner (run C, rows above).
 The model has no noise, no mismatch and no nonlinearity other than clipping.
 
 The long records are made on the model with the parameters at tt
@@ -434,10 +447,11 @@ Layout
 gm_core (GM1 and GM2 as 16 interleaved unit devices in a common-centroid array
 with dummies, 100 um by 76 um) and rstring (230 res_high_po units with the RG
 units at the centroid, 135 um by 169 um) are drawn by Magic Tcl scripts and
-pass Magic's and the kit's KLayout DRC with no error and LVS (run N). Their
+pass Magic's and the kit's KLayout DRC with no error and LVS (run C). Their
 block rows hold on the extracted netlists at tt, ss_hot and ff_cold: Gm1/Gm2
-within 0 %, and the string's ratios within +0.02 to +0.18 % of 400 and 100
-(run N). The document Layout of gm_core and rstring gives the floorplans.
+within 0 % at 1 kHz and -0.0008 to -0.0006 % at the 4 MHz chopping frequency,
+where the extracted coupling acts, and the string's ratios within +0.02 to
++0.18 % of 400 and 100 (run C). The document Layout of gm_core and rstring gives the floorplans.
 
 .. image:: gm_core.png
    :width: 45 %
@@ -451,16 +465,14 @@ Open items
 These items are not met or not built, and are printed by CI from
 ``signoff/pending``:
 
-- Crossings beyond the four corners (``make crossings``): the gain at gain 400
-  is 376.7 at ss, 105 C, 1.98 V (379.0 over the gain bench's present 4-period
-  window; schematic, with the extracted core), where the outer NMOS cascodes leave
-  saturation, and the common-mode phase margin is 22.6 degrees at ff, 105 C,
-  1.62 V with low passives, 42.1 degrees at ss, 105 C with low passives and
-  58.5 degrees at fs, 27 C.
-- The offset budget puts the PMOS cascodes at 16.4 uV and the outer NMOS
-  cascodes at 10.6 uV at 3 sigma (``make offset-budget``).
-- The project's CI run took 167.5 to 198.9 CPU minutes in three clean runs,
-  against its budget of 180.
+- The offset budget's PMOS cascode term is 10.1 uV at 3 sigma at ss_cold and
+  the outer NMOS cascodes' 7.4 uV at tt, against 10 uV each; at ss_cold the
+  chopper switches carry more of the offset than either.
+- After a release from both outputs held at the supply, the output common
+  mode dips to 0.037 to 0.109 V and overshoots to 0.81 to 1.09 V before it
+  settles; the start-up row is met and the enable from reset stays within
+  0.515 and 0.880 V.
+- The project's CI run took 252.2 CPU minutes, against its budget of 180.
 
 Plots
 -----

@@ -573,8 +573,10 @@ ran.
      - offset at tt, mismatch off, one shifted element in each of 32 groups
      - 26.2 uV root sum at 3 sigma against 35.9 uV measured (commit 7213f32)
    * - ``make offset-settling``
-     - offset at ss_cold, 10 samples, range change at 10 and 14 us
-     - -30.2 to +38.7 and -22.1 to +33.9 uV at gain 400 (commit 2a2d4ab)
+     - offset at ss_cold, 10 samples, the bench against one with both windows
+       twice as far from the release and the range change
+     - largest change of a sample 0.72 uV at gain 400 and 0.31 uV at gain
+       100; the row -21.1 to +31.5 uV at gain 400 (commit 510b819)
    * - ``make offset-samples``
      - offset at every corner, 10 samples, the per-sample figures kept
      - -30.2 to +38.7 uV at the worst (commit 2589323)
