@@ -408,7 +408,9 @@ common-mode margin is 95.3 to 104.1 degrees at the four corners and six
 crossings (stability bench, commit 4f88c50, schematic with the extracted core),
 and the bench prints each loop's least phase above unity gain.
 
-Building it met these failures:
+Building it met these failures (operating points of the operating bench's
+netlist in ngspice, and the benches named, at commit 4f88c50 or the steps
+before it, schematic with the extracted core):
 
 - With an lvt 2/2 Mkx the body effect and a W/L of 1 gave it 0.73 V of vgs,
   so x sat at 1.32 V at fs, 105 C, 1.62 V, where Mpy leaves saturation (design
@@ -452,8 +454,10 @@ conductance does fall with the voltage across it, 3.6 uS at 0.305 V and 1.9 uS
 at 0.35 V. The cascodes are now 400/4 in two fingers, which lowers their vsg by
 35 mV and leaves the loads 0.336 V (2.28 uS), and halves their mismatch
 variance. The cascode's sensitivity at ss_cold fell from 13.0 to 8.7 uV per mV
-and its term from 21.2 to 10.1 uV at 3 sigma. One finger cost 3 degrees of
-common-mode margin at ss_hot through the doubled drain junction at the
+and its term from 21.2 to 10.1 uV at 3 sigma (tools/variant.py with the
+budget's cascode patch, offset bench at ss_cold with mismatch off, before and
+at commit 89880b3, schematic with the extracted core). With the earlier common-mode loop
+one finger cost 3 degrees of common-mode margin at ss_hot (stability bench) through the doubled drain junction at the
 first-stage outputs; two fingers sharing a drain restored it. The worst
 saturation margin of the first stage stays at 52.1 mV (``make margins``).
 
@@ -464,7 +468,7 @@ to 1.2 uV per mV a switch there, against about 0.03 at tt, where the budget is
 taken. Their low overdrive when cold is the likely cause. With the new
 common-mode loop and the wider cascodes the row reads -21.1 to +31.5 uV at gain
 400 and -21.5 to +34.0 uV at gain 100 at ss_cold (same bench, commit
-d65ceef).
+d65ceef, and again in the clean-clone CI run at commit 510b819).
 
 Gain and offset benches still settling in their windows
 -------------------------------------------------------
@@ -576,7 +580,7 @@ clocks after bias moved; release waits for the count to start slot 0 of
 phase 0. The logic bench checks both orders, and the planted fault
 sequencer_bias_rising is still caught by it. With the balanced start the
 transient benches were shortened (gain 29 us, bandwidth 25.5 us, function
-21 us, start-up 30 us, supply 5 us, offset 12.06 us) and the project row
+21 us, start-up 24 us, supply 5 us, offset 12.06 us) and the project row
 enable holds the time from en's rise to an output within 4 mV of its settled
 value at +10 mT: 4.56 us at tt (``signoff sim signoff/hall_fe.toml function
 --corner tt`` on the merge of the reset, schematic with the extracted core).
