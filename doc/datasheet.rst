@@ -179,10 +179,12 @@ non-overlap, in which both GM inputs are shorted.
    * - range_s
      - range through two flops, taken at k = 0 inside a shorted slot
 
-While en is low the counter stays at zero, sense[0] and bias[0] are on, the
-feedback follows range_s in its straight phase and nothing is chopped, so the
-amplifier sits closed in static phase 0. A change of the range pin reaches the
-feedback switches at the next k = 0, 2 to 34 clocks later.
+While en is low, bias stays in phase 0, sense[0] and sense[2] are closed
+together so that both GM1 inputs sit on the plate's sense common mode, and the
+count, chop_out, the slot-0 short and the feedback selects keep running, so the
+loop stays closed and chopping and the outputs rest balanced. A change of the
+range pin reaches the feedback switches at the next k = 0, 2 to 34 clocks
+later.
 
 The sequencer is routed with the kit's stock OpenROAD flow on sky130hd
 (``make flow``), timed at the slow (ss, -40 C, 1.60 V) and fast (ff, -40 C,
@@ -363,7 +365,9 @@ sets them.
      - -0.00
      - 0.06
      - C
-   * - Supply current, plate bias included (mA)
+   * - Supply current on vdd: the analog channel with the plate bias and the
+       switch drivers inside its cells, without the sequencer's logic and the
+       current into iref (mA)
      - at most 2.2
      - 1.537
      -

@@ -70,7 +70,7 @@ drives 10 pF per side near 0.8 V of common mode.
 | Input noise at 4 MHz, gain 100 (same estimate) | at most 30 nV/rtHz | 22.99 | 27.93 | 19.06 | 18.87 | extracted core, C | met |
 | Noise bench closed-loop gain, gain 400 (project row) | 380 to 420 | 400.2 | 399.9 | 400.0 | 400.2 | extracted core, C | met |
 | Noise bench closed-loop gain, gain 100 (project row) | 95 to 105 | 100.1 | 100.1 | 100.0 | 100.0 | extracted core, C | met |
-| Supply current (mA) | at most 2.2 mA | 1.54 |  |  |  | extracted core, C | met |
+| Supply current on vdd: the analog channel with the plate bias and the switch drivers inside its cells, without the sequencer's logic and the current into iref (mA) | at most 2.2 mA | 1.54 |  |  |  | extracted core, C | met |
 | Phase margin, gain 400 (deg) | at least 60 | 86.85 | 87.17 | 87.53 | 86.56 | extracted core, C | met |
 | Phase margin, gain 100 (deg) | at least 60 | 77.58 | 78.50 | 80.09 | 76.49 | extracted core, C | met |
 | Phase margin, common mode (deg) | at least 60 | 99.87 | 100.6 | 102.2 | 100.6 | extracted core, C | met |
